@@ -1,0 +1,34 @@
+jorf third harmonic, 1.0 Vpp differential at 2 MHz through 200 ohm
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include spice/jorf_bias.spice
+.include spice/jorf_mirror.spice
+.include spice/jorf_vcm.spice
+.include spice/jorf_stage3.spice
+.include spice/jorf_stage2.spice
+.include spice/jorf.spice
+.include benches/fixture.spice
+.param vdd=3.3 code=3 freq=2meg
+
+vdd vdd 0 {vdd}
+vsp sp vcmi sin(0 0.25 {freq})
+vsn sn vcmi sin(0 -0.25 {freq})
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn)
+op
+let core_ua = @n.xdut.xbias.xmp1.nsg13_hv_pmos[ids] * 1e6
+echo "core_ua = $&core_ua"
+
+* one period to settle, two analysed
+tran 0.5n 1.5u 0 0.5n
+let vout = v(outp) - v(outn)
+wrdata hd3.txt vout
+echo "f0 = 2e6" > hd3.par
+echo "periods = 2" >> hd3.par
+.endc
+.end
