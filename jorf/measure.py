@@ -381,10 +381,7 @@ def noise_contributions(vectors, f_low, f_high, prefix="onoise_n."):
     for name, density in vectors.items():
         if not name.startswith(prefix):
             continue
-        device = name[len(prefix):]
-        if any(name.startswith(prefix + other + "_") for other in ()):
-            continue
-        totals[device] = density
+        totals[name[len(prefix):]] = density
     devices = {}
     for device, density in totals.items():
         # suffixed partial sources (device_flicker, device_idid, ...) belong to their device's total

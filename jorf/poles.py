@@ -13,31 +13,33 @@ NOMINAL_CODE = 3
 
 
 def fit_poles(freq, h, order, numerator=(2,), limit=FIT_LIMIT_HZ, iterations=20):
-    """Poles of h = (1 + sum n_k s^k) / (1 + a1 s + ... + an s^n) below limit.
+    """Poles of h = (n0 + sum n_k s^k) / (1 + a1 s + ... + an s^n) below limit.
 
     Levy's linear fit, reweighted by the last denominator (Sanathanan-Koerner) so that the
     high end of the band does not dominate. The s^2 numerator takes the imaginary zeros that
-    the followers' gate-source capacitance puts a few times above the corner."""
+    the followers' gate-source capacitance puts a few times above the corner; n0 is the DC gain,
+    fitted rather than read off the first point, whose phase is not zero."""
     freq = np.asarray(freq, dtype=float)
     h = np.asarray(h, dtype=complex)
     if freq.ndim != 1 or freq.shape != h.shape:
         raise ValueError("frequency and response differ in shape")
     mask = freq <= limit
-    unknowns = order + len(numerator)
+    unknowns = order + 1 + len(numerator)
     if mask.sum() < 2 * unknowns:
         raise ValueError(f"only {mask.sum()} points below {limit:g} Hz for {unknowns} coefficients")
     if not np.all(np.isfinite(h[mask])) or np.any(h[mask] == 0):
         raise ValueError("response has zero or non-finite points")
 
-    # s scaled to the band keeps the system well conditioned
+    # s scaled to the band and h to its low-frequency magnitude keep the system well conditioned
     scale = 2 * np.pi * limit
     s = 2j * np.pi * freq[mask] / scale
-    response = h[mask] / h[mask][0]
+    response = h[mask] / abs(h[mask][0])
     weight = np.ones(len(s))
     for _ in range(iterations):
-        columns = [response * s ** k for k in range(1, order + 1)] + [-(s ** k) for k in numerator]
+        columns = ([-response * s ** k for k in range(1, order + 1)] + [np.ones(len(s))]
+                   + [s ** k for k in numerator])
         matrix = np.stack(columns, axis=1) * weight[:, None]
-        target = (1.0 - response) * weight
+        target = response * weight
         solution, *_ = np.linalg.lstsq(np.concatenate([matrix.real, matrix.imag]),
                                        np.concatenate([target.real, target.imag]), rcond=None)
         denominator = np.concatenate([[1.0], solution[:order]])

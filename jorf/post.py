@@ -113,6 +113,28 @@ def post_noise(folder):
     return figures
 
 
+SWEEP_HZ = ("5e6", "10e6", "20e6", "40e6")
+BLOCKER_LEVELS = ("0", "0.25")
+
+
+def post_sweep(folder):
+    par = read_par(os.path.join(folder, "sweep.par"), ("periods", "tone_hz", "tone_periods"))
+    figures = []
+    for name in SWEEP_HZ:
+        f0 = float(name)
+        data = _vectors(os.path.join(folder, f"hd3_{name}.txt"), "time", real=("vout",))
+        t, v = data["time"], data["vout"]
+        figures.append((f"hd3_{f0 / 1e6:.0f}mhz_dbc", measure.hd3_dbc(t, v, f0, par["periods"])))
+        figures.append((f"vout_{f0 / 1e6:.0f}mhz_vpp", measure.peak_to_peak(t, v, f0, par["periods"])))
+    tone = {}
+    for level in BLOCKER_LEVELS:
+        data = _vectors(os.path.join(folder, f"tone_{level}.txt"), "time", real=("vout",))
+        amplitude = measure.harmonics(data["time"], data["vout"], par["tone_hz"], par["tone_periods"], count=1)
+        tone[level] = float(amplitude[0])
+    figures.append(("blocker_gain_shift_db", 20 * math.log10(tone[BLOCKER_LEVELS[1]] / tone[BLOCKER_LEVELS[0]])))
+    return figures
+
+
 def post_headroom(folder):
     margins = read_par(os.path.join(folder, "headroom.par"), ())
     if not margins:
@@ -159,7 +181,7 @@ def post_step(folder):
 
 
 KINDS = {"ac": post_ac, "hd3": post_hd3, "noise": post_noise, "step": post_step,
-         "headroom": post_headroom}
+         "headroom": post_headroom, "sweep": post_sweep}
 
 
 def main(argv=None):

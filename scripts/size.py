@@ -27,7 +27,13 @@ GMID_FOLLOWER = 9.0
 W_M3_STAGE1 = 13.0
 
 # the model's corner over the one that the schematic gives at code 3, from the tt ac run
-CORNER_CORRECTION = 1.075
+# with the stage-2 c1 scale below
+CORNER_CORRECTION = 1.129
+
+# stage-2 c1 over the model's value, with c2 divided by the same factor so that f0 holds:
+# the schematic's high-Q pair reads 1.79 at code 3 and 1.95 at code 0 (fit of the tt ac run,
+# whole filter), from excess phase of the x and y nodes; a larger c1 over c2 lowers that Q
+C1_SCALE_STAGE2 = 1.10
 
 # trim bank: node total is (0.79 + 0.073 code) of nominal, code 3 nominal
 TRIM_BASE = 0.79
@@ -129,6 +135,9 @@ def main(apply=False):
     # node totals at code 3 that bring the model, with the fixed node loads, to Butterworth
     loads = {"gm3a": gm3, "gm3b": gm3b, **{k: v * 1e-15 for k, v in NODE_FF.items()}}
     totals, error_db = synthesize(gm, FC * CORNER_CORRECTION, loads)
+    totals = list(totals)
+    totals[3] *= C1_SCALE_STAGE2
+    totals[4] /= C1_SCALE_STAGE2
     names = ["stage1.c1", "stage1.c2", "stage1.c3", "stage2.c1", "stage2.c2"]
     banks = {name: bank(name, value * 1e15) for name, value in zip(names, totals)}
     stage1 = dict(zip(("c1", "c2", "c3"), totals[:3]))

@@ -16,9 +16,9 @@ XMN2 vn vn tail2 VSS sg13_hv_nmos w=60u l=1u ng=12 ; sink unit device as a diode
 XRN2 tail2 VSS VSS rppd w=1u l=95u ; sink unit degeneration
 
 * supply bypass
-* Without these caps the charge drawn by the gate and junction load of VPB and cascode on a slow
-* supply ramp is enough to start the core, which would hide a dead start-up path.
-XCP VPB VDD cap_cmim w=20u l=20u ; 0.6 pF, holds VSG near zero while the supply ramps
+* VPB and cascode ride on VDD through these caps, so supply steps do not reach the core current.
+* They also keep VSG near zero on a slow ramp, so only the start-up branch can start the core.
+XCP VPB VDD cap_cmim w=20u l=20u ; 0.6 pF, several times the VPB gate and junction load
 XCC cascode VDD cap_cmim w=20u l=20u ; 0.6 pF, the same for cascode and the XMN1C drain junction
 
 * start-up
