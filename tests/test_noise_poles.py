@@ -218,3 +218,41 @@ def test_poles_main_fails_on_a_missing_code(tmp_path, capsys):
     write_codes(tmp_path, 1.0)
     (tmp_path / "ac_code5.txt").unlink()
     assert poles.main(["--dir", str(tmp_path)]) == 1
+
+
+# third harmonic sweep and blocker
+
+def write_record(path, t, v):
+    lines = [" time            vout"] + [f" {a:.10e}  {b:.10e}" for a, b in zip(t, v)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def write_sweep(folder, hd3_db, blocker_db):
+    (folder / "sweep.par").write_text("periods = 4\ntone_hz = 2e6\ntone_periods = 2\n")
+    for name in post.SWEEP_HZ:
+        f0 = float(name)
+        t = np.linspace(0, 0.5e-6 + 4 / f0, 4001)
+        w = 2 * math.pi * f0
+        write_record(folder / f"hd3_{name}.txt", t, 0.5 * (np.sin(w * t) + 10 ** (hd3_db / 20) * np.sin(3 * w * t)))
+    t = np.linspace(0, 1.5e-6, 30001)
+    w = 2 * math.pi * 2e6
+    write_record(folder / "tone_0.txt", t, 0.0125 * np.sin(w * t))
+    blocker = 0.001 * np.sin(2 * math.pi * 200e6 * t)
+    write_record(folder / "tone_0.25.txt", t, 0.0125 * 10 ** (blocker_db / 20) * np.sin(w * t) + blocker)
+
+
+@pytest.mark.parametrize("shift", [-0.5, 0.3])
+def test_sweep_reads_hd3_and_the_blocker_shift(tmp_path, shift):
+    write_sweep(tmp_path, -40.0, shift)
+    figures = dict(post.post_sweep(str(tmp_path)))
+    for name in ("5", "10", "20", "40"):
+        assert figures[f"hd3_{name}mhz_dbc"] == pytest.approx(-40.0, abs=0.05)
+        assert figures[f"vout_{name}mhz_vpp"] == pytest.approx(1.0, rel=0.02)
+    assert figures["blocker_gain_shift_db"] == pytest.approx(shift, abs=0.01)
+
+
+def test_sweep_missing_tone_fails(tmp_path):
+    write_sweep(tmp_path, -40.0, 0.0)
+    (tmp_path / "tone_0.25.txt").unlink()
+    with pytest.raises(ValueError):
+        post.post_sweep(str(tmp_path))

@@ -1,0 +1,71 @@
+Design notes
+============
+
+Each entry is a failure met while bringing the filter up at the schematic level, with its
+cause and the fix that went in. Figures come from ``signoff sim`` runs of the named bench.
+
+Stage-1 C1 switches on node X
+-----------------------------
+With the C1 bank switches of stage 1 placed on the node X side, their channel and junction
+capacitance added to node X, which has no drawn capacitor of its own and whose load moves
+all three stage-1 poles through gm3. That load also changed with the code, which the bank
+weights did not count. The switches now sit on the output side, where their capacitance adds to
+C2 of stage 1. ``scripts/size.py`` counts it as 26 fF a least significant bit
+(``SWITCH_FF_PER_LSB``).
+
+Cascoded IB2 in the followers' headroom
+---------------------------------------
+IB2 feeds node Y, the output of the auxiliary follower M3, from VDD across only the VSG of
+M2, about 0.6 V at ff and 125 C. A cascode took 0.25 V of that and left too little for the
+source device's own saturation voltage and margin. IB2 is now one PMOS unit with an rppd resistor in its source (20 kOhm a unit),
+which lowers its noise gm without a second device. The stages therefore have no VBPC port.
+VBPC stays at the mirror's output because jorf_vcm uses it.
+
+Model corner above the schematic's
+----------------------------------
+The small-signal model of ``jorf/smallsignal.py`` placed the corner 7.5 % above the
+schematic's at code 3 with the first capacitor values, mostly from the gate capacitance of the
+next follower and wiring that the model lumps into fixed node loads. ``size.py`` synthesises
+the capacitors for a model corner raised by ``CORNER_CORRECTION``, read from the tt ac run.
+The factor was set again (1.129) after the stage-2 change below. The model still has to be
+replaced by the Verilog-A model of the filter.
+
+Deck temperature under signoff
+------------------------------
+Decks that set ``.temp 27`` ran every corner at 27 C, and signoff rejected the runs. The
+decks now carry no temperature and take it from signoff's header. Command benches write their
+own temperature line for the trimmed runs, after the header's line is removed.
+
+Pole fit on a rotated response
+------------------------------
+The pole fit divided the response by its first point to set the DC gain to one. That point
+carries a small phase, so the normalised response no longer had real coefficients, and the
+fit of an ideal fifth-order Butterworth placed the real pole 10 % high. A pytest case with the
+ideal response showed it. The fit now solves for the DC gain together with the other
+coefficients, and recovers the ideal poles within 0.1 %.
+
+Overshoot at fast_hot, code 0
+-----------------------------
+The step bench read 18.2 % overshoot at fast_hot, code 0, against the 18 % limit. The pole
+fit put the high-Q pair at Q = 1.79 at code 3 and 1.95 at code 0. The stage-2 x and y nodes
+add excess phase that does not scale with the code. In this cell Q goes as the square root of
+C2 over C1, so the first correction, which lowered C1, raised Q and the overshoot
+(18.96 %). Raising stage-2 C1 by 10 % and lowering C2 by the same factor
+(``C1_SCALE_STAGE2``) centred the pair at Q = 1.62 at code 3, and the overshoot at fast_hot
+fell to 17.0 %. The change of Q over the codes remains (see ``pole_q`` in signoff/pending).
+
+A dc sweep cannot show a dead start-up path
+-------------------------------------------
+A quasi-static supply sweep (``dc vdd 0 3.3``) was tried as a start-up check with no supply
+slew. With the start-up injector disconnected it still reported the full core current,
+because the operating point search of ngspice finds the running state by its own homotopy.
+The check was dropped. The 10 ms supply ramp, whose displacement current is far below the
+injector's, stands instead, and the planted fault fails it at tt and slow_cold.
+
+Slow supply ramp started a dead core
+------------------------------------
+With the start-up injector disconnected and no bypass capacitors, the core still started at tt
+(4.1 us after the 1 us ramp, and during the 10 ms ramp), through the gate and junction
+capacitance of VPB and the cascode node, which held them below VDD as it rose. VPB and the cascode node are now bypassed to VDD with 0.6 pF each. They hold the PMOS
+gate-source voltages of the core near zero on any ramp and keep supply steps out of the core
+current.

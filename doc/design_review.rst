@@ -1,0 +1,98 @@
+Design review
+=============
+
+The plan was reviewed against the specification before any circuit was drawn, and a second
+reading of the plan added two start-up and noise cases (S1, S2). The table keeps each finding
+in the project's terms. Results are from ``signoff run signoff/jorf.toml`` and
+``signoff sim`` on the schematic netlists, at tt (3.3 V, 27 C) unless a corner is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 9 27 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R1
+     - The common-mode window closes at fast and hot corners. Constant gm raises the
+       overdrive there, node X falls below what the IB1 cascode needs, and a fixed input
+       common mode lies outside the window.
+     - blocks hd3, corner and peaking
+     - Followers at gm/ID 9, M3 at the overdrive that the window needs, IB1 sized for the
+       lowest node X, and jorf_vcm placing VCMI at the window centre, VDD - 2 V1 - V3/2.
+     - Row ``headroom`` (bench headroom, least VDS - vdss of M1, M2, IB1 and IB2 in both
+       stages, inputs at VCMI +-0.25 V, at least 50 mV) at every corner, temperature and
+       supply. 109 mV at tt, 65 mV at slow_cold, 58 mV at fast_hot (125 C, 3.6 V) is the
+       least. hd3 at fast_hot, 125 C, 3.0 V reads -58.1 dBc.
+   * - R2
+     - The noise budget counted two of the five sources of each cell. M2, M3 and IB2 reach
+       the output through a transfer that peaks near the corner.
+     - blocks noise at fast_hot
+     - All five sources budgeted in ``scripts/size.py``, degenerated current sources
+       (rppd in IB1 and IB2), gm3 held near gm1 by current.
+     - Bench noise prints the total and writes each device's share (noise_contributions.csv).
+       177 uVrms at tt. The largest shares are stage-1 M3 (53 uVrms a half), stage-1 M2
+       (51), stage-2 M1 (50) and the stage-1 IB2 resistor (44). The trim switches give
+       6.5 uVrms in all.
+   * - R3
+     - Fixed node capacitance does not scale with the code, so Q and overshoot move with it.
+     - blocks stability at fast_hot, code 0
+     - Banks weighted on the total node capacitance with the 1 pF ADC load and parasitics
+       counted, and stage-2 C1 over C2 set on the schematic so that the high-Q pair reads
+       1.62 at code 3.
+     - Bench poles (own row ``pole_q``, at most 5 % change of Q over the codes): 9.2 %, open.
+       The high-Q pair runs from Q 1.77 at code 0 to 1.53 at code 7, the low-Q pair from
+       0.68 to 0.65. Row stability: 17.0 % at fast_hot (code 0), 14.5 % at tt.
+   * - R4
+     - The start-up bench as first written could not pass, and a core lifted by leakage
+       could pass it.
+     - blocks startup
+     - A 1 us ramp from the zero-current state, time from VDD at 99 %, final current within
+       2 % of the operating point's, a static start-up branch.
+     - Row startup: 0.09 us at tt, 0.17 us at slow_cold. Own row ``startup_supply_temp``
+       adds both supply and temperature ends at each corner (worst 0.17 us). The planted
+       fault ``startup_open_fast_ramp`` (injector drain cut) fails the row.
+   * - R5
+     - Code 4, taken as mid code, is 8 % above nominal.
+     - costs function_typical margin
+     - Code 3 is the nominal code.
+     - Bench ac prints the corner of all eight codes: code 3 reads 49.94 MHz, code 0
+       63.3 MHz and code 7 39.1 MHz.
+   * - R6
+     - M1 carries the C1 current, so full-scale tones near the corner and a 200 MHz
+       blocker cut it off.
+     - no row fails; datasheet and model
+     - The datasheet is to state the largest input against frequency and a blocker limit,
+       and the model is to carry the current and headroom limits.
+     - ``make sweeps`` (bench sweep, code 3 untrimmed, recorded in doc/sweeps.csv). At
+       slow_cold, 1.0 Vpp gives HD3 of -41 dBc at 5 MHz and -28 dBc at 10 MHz, and a 1.0 Vpp
+       200 MHz blocker moves the 2 MHz gain by -0.14 dB (-0.20 dB at fast_hot, -40 C),
+       beyond the 0.1 dB aim. The datasheet limits are open with the model.
+   * - R7
+     - HD3 and gain budgets rested on the wrong mechanism, and a short follower loses gain.
+     - costs hd3 and function margin
+     - HD3 held by headroom (R1), follower length 0.45 um for gm ro of 110 or more.
+     - Row hd3 at every combination: worst -55.3 dBc at fast_hot, 125 C, 3.6 V. Bench
+       step prints gm ro beside the gain: 113 and 184 (stage 1 M1, M2), 165 and 120
+       (stage 2), for a settled gain of -0.13 dB at tt.
+   * - S1
+     - The core can start on supply slew alone through the capacitance of its gate nodes,
+       so a dead start-up circuit passes a 1 us ramp.
+     - hides a dead filter
+     - The start-up branch conducts at DC while the core is off (an always-on long PMOS
+       pulls the injector gate up until the core's sink bias rises). VPB and the cascode
+       node are bypassed to VDD, which holds the core's gate-source voltages near zero on
+       a ramp.
+     - Own row ``startup_slow_ramp``: a 10 ms ramp at every corner, both supplies and
+       -40, 27 and 125 C, settles at the ramp's end (0 us). The planted fault
+       ``startup_open_slow_ramp`` fails it at tt and slow_cold. At fast_hot, junction
+       leakage at 125 C starts even the faulted core.
+   * - S2
+     - Noise is judged at fast_hot only, but a slow die with high resistors at 125 C has
+       the lowest gm at the highest temperature.
+     - could exceed the noise row
+     - The noise budget and bench also cover the slow process with wcs resistors at 125 C.
+     - Own row ``noise_slow_hot`` at slow_cold taken to 125 C, 3.0 and 3.6 V: 214 uVrms
+       against 350 uVrms, above the 197 uVrms at fast_hot as the case predicted.
