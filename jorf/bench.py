@@ -116,11 +116,10 @@ def main(argv=None):
         for line in (folder / "run.log").read_text().splitlines():
             if line.startswith("core_ua ="):
                 figures.append(("core_ua", float(line.split("=")[1])))
+        post.emit(figures)
     except (RuntimeError, ValueError, OSError, subprocess.TimeoutExpired) as error:
         print(f"bench: error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures:
-        print(name if value is None else f"{name} = {value:.6g}")
     return 0
 
 

@@ -180,6 +180,15 @@ def post_step(folder):
     return figures
 
 
+def emit(figures):
+    """Print figures as 'name = number', and lines with no value as they are."""
+    for name, value in figures:
+        if value is not None and not math.isfinite(value):
+            raise ValueError(f"{name} is not finite")
+    for name, value in figures:
+        print(name if value is None else f"{name} = {value:.6g}")
+
+
 KINDS = {"ac": post_ac, "hd3": post_hd3, "noise": post_noise, "step": post_step,
          "headroom": post_headroom, "sweep": post_sweep}
 
@@ -199,15 +208,10 @@ def main(argv=None):
         return 2
 
     try:
-        figures = KINDS[args.kind](folder)
-        for name, value in figures:
-            if value is not None and not math.isfinite(value):
-                raise ValueError(f"{name} is not finite")
+        emit(KINDS[args.kind](folder))
     except (ValueError, OSError) as error:
         print(f"post: error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures:
-        print(name if value is None else f"{name} = {value:.6g}")
     return 0
 
 

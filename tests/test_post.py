@@ -8,24 +8,9 @@ import numpy as np
 import pytest
 
 from jorf import post
+from helpers import write_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
-
-
-def write_wrdata(path, scale_name, scale, vectors):
-    names = [scale_name]
-    columns = [scale]
-    for name, values in vectors.items():
-        if np.iscomplexobj(values):
-            names += [name, name]
-            columns += [values.real, values.imag]
-        else:
-            names.append(name)
-            columns.append(values)
-    lines = [" " + "".join(f"{name:<16}" for name in names)]
-    for row in zip(*columns):
-        lines.append(" " + "".join(f"{value: .8e} " for value in row))
-    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def butterworth(freq, corner, order=5):
