@@ -18,6 +18,8 @@ vsn sn vcmi 0
 .control
 set num_threads=1
 op
+let core_ua = @n.xdut.xbias.xmp1.nsg13_hv_pmos[ids] * 1e6
+echo "core_ua = $&core_ua"
 
 * gate capacitance that the follower's own source does not bootstrap is counted, the rest is not;
 * the wire and n-well estimates of the netlists are added

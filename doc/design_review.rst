@@ -53,7 +53,8 @@ in the project's terms. Results are from ``signoff run signoff/jorf.toml`` and
        2 % of the operating point's, a static start-up branch.
      - Row startup: 0.09 us at tt, 0.17 us at slow_cold. Own row ``startup_supply_temp``
        adds both supply and temperature ends at each corner (worst 0.17 us). The planted
-       fault ``startup_open_fast_ramp`` (injector drain cut) fails the row.
+       fault ``startup_open_fast_ramp`` (injector drain cut) fails the row. The 10 ms ramp of S1
+       runs in CI at every corner in place of a single 1 ms ramp at slow_cold.
    * - R5
      - Code 4, taken as mid code, is 8 % above nominal.
      - costs function_typical margin

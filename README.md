@@ -44,6 +44,10 @@ hot corners, so the stages take no VBPC. The trim switches are sg13_hv NMOS devi
 from TRIM0..2 at VSS or VDD. VCMI sits at the centre of the common-mode window,
 VDD - 2 V1 - V3/2, and is the reference for the mixer's common-mode loop.
 
+The netlists give every MOS device its finger count, from which the kit's model computes
+junction areas and perimeters. Wire and n-well loads that a layout will add are estimated as
+capacitors at each stage node (CW lines) until the layout is extracted.
+
 ## Results
 
 From `signoff run signoff/jorf.toml`, schematic netlists, at tt (3.3 V, 27 C), slow_cold (ss,
