@@ -69,3 +69,33 @@ With the start-up injector disconnected and no bypass capacitors, the core still
 capacitance of VPB and the cascode node, which held them below VDD as it rose. VPB and the cascode node are now bypassed to VDD with 0.6 pF each. They hold the PMOS
 gate-source voltages of the core near zero on any ramp and keep supply steps out of the core
 current.
+
+Q of the pole pairs changes with the code
+-----------------------------------------
+The pole fit of the tt ac run shows the high-Q pair at Q 1.77 at code 0 and 1.53 at code 7,
+9.2 % from its code-3 value, against the 5 % that the review asked for (row ``pole_q``).
+Weighting every bank on its node's total capacitance removed the 1 pF ADC load from the
+cause but not the spread. Single changes, each run once at tt with the poles bench, showed
+that no one node carries it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change from the design
+     - Q spread
+   * - none
+     - 9.2 %
+   * - stage-2 IB2 raised from 15 to 22 units (y pole up)
+     - 8.7 %
+   * - stage-2 C1 switches 1.5 um to 6 um wide
+     - 8.5 %
+   * - 50 fF more at stage-2 node X
+     - 8.2 %
+   * - 50 fF more at stage-2 node Y
+     - 10.4 %
+   * - 50 fF more at stage-1 node X
+     - 8.5 %
+   * - 50 fF more at the stage-1 output
+     - 8.9 %
+
+None of these went in. The row stays open in signoff/pending.
