@@ -55,7 +55,7 @@ From `signoff run signoff/jorf.toml`, schematic netlists, at tt (3.3 V, 27 C), s
 ends run at -40 and 125 C on 3.0 and 3.6 V at each corner. Nothing has been drawn or
 extracted yet.
 
-| Row | Limit | tt | Worst | Where |
+| Row | Limit | tt, schematic | Worst, schematic | Where |
 |---|---|---|---|---|
 | corner_trimmed | 45 to 55 MHz | 48.65 to 50.22 MHz | 52.31 MHz | slow_cold, -40 C, 3.6 V |
 | peaking | at most 1 dB | 0.063 dB | 0.152 dB | fast_hot, -40 C, 3.0 V |
@@ -73,7 +73,7 @@ extracted yet.
 
 The project's own rows, from the plan review (doc/design_review.rst):
 
-| Row | Limit | tt | Worst | Where |
+| Row | Limit | tt, schematic | Worst, schematic | Where |
 |---|---|---|---|---|
 | headroom | at least 50 mV | 69.6 mV (-40 C, 3.0 V) | 58.0 mV | fast_hot, 125 C, 3.6 V |
 | noise_slow_hot | at most 350 uVrms | | 214 uVrms | slow_cold at 125 C, 3.0 V |
