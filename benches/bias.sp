@@ -15,7 +15,7 @@ xmirror vpb vbn vbnc vbp vbpc vddmirror 0 jorf_mirror
 
 * sink unit, output held at 0.9 V
 XMN n1 vbn s1 0 sg13_hv_nmos w=4u l=1u
-XRN s1 0 0 rppd w=1u l=58u
+XRN s1 0 0 rppd w=1u l=29u
 XMNC sinkout vbnc n1 0 sg13_hv_nmos w=4u l=0.45u
 vsink sinkout 0 0.9
 

@@ -10,7 +10,7 @@ XM3P VSS XP YP YP sg13_hv_pmos w=109u l=0.45u ng=20        ; gm/ID 9 at 150 uA: 
 
 * ib1 sink, six units
 XMN1P N1P VBN S1P VSS sg13_hv_nmos w=4u l=1u m=6              ; unit: 10 uA, gm/ID 8
-XRN1P S1P VSS VSS rppd w=1u l=58u m=6                    ; unit: 15k, noise gm 36 uS a unit
+XRN1P S1P VSS VSS rppd w=1u l=29u m=6                    ; unit: 15k, noise gm 36 uS a unit
 XMC1P XP VBNC N1P VSS sg13_hv_nmos w=4u l=0.45u m=6           ; unit cascode, small drain at x
 
 * ib2 source, fifteen units; degenerated, not cascoded, because y is a follower output
@@ -48,7 +48,7 @@ XM2N OUTN YN VDD VDD sg13_hv_pmos w=43.6u l=0.45u ng=8
 XM3N VSS XN YN YN sg13_hv_pmos w=109u l=0.45u ng=20
 
 XMN1N N1N VBN S1N VSS sg13_hv_nmos w=4u l=1u m=6
-XRN1N S1N VSS VSS rppd w=1u l=58u m=6
+XRN1N S1N VSS VSS rppd w=1u l=29u m=6
 XMC1N XN VBNC N1N VSS sg13_hv_nmos w=4u l=0.45u m=6
 
 XRP2N VDD P2N VSS rppd w=1u l=77u m=15

@@ -10,7 +10,7 @@ XM3P VSS XP YP YP sg13_hv_pmos w=13u l=0.45u ng=4          ; gm/ID 3.5 at 150 uA
 
 * ib1 sink, six units
 XMN1P N1P VBN S1P VSS sg13_hv_nmos w=4u l=1u m=6              ; unit: 10 uA, gm/ID 8
-XRN1P S1P VSS VSS rppd w=1u l=58u m=6                    ; unit: 15k, noise gm 36 uS a unit
+XRN1P S1P VSS VSS rppd w=1u l=29u m=6                    ; unit: 15k, noise gm 36 uS a unit
 XMC1P XP VBNC N1P VSS sg13_hv_nmos w=4u l=0.45u m=6           ; unit cascode, small drain at x
 
 * ib2 source, fifteen units; degenerated, not cascoded, because y is a follower output
@@ -20,7 +20,7 @@ XMP2P YP VBP P2P VDD sg13_hv_pmos w=9u l=0.45u ng=2 m=15      ; unit: 10 uA
 
 * c1 bank, x to out; switches on the out side, because an on switch's channel
 * capacitance at x would detune the poles with the code, while at out it only adds to c2
-XC1P OUTP XP cap_cmim w=44.88u l=44.88u                      ; 0.79 of nominal less parasitics
+XC1P XP OUTP cap_cmim w=13.62u l=13.62u m=11                      ; 0.79 of nominal less parasitics
 XC1P0 XP C1P0 cap_cmim w=13.62u l=13.62u m=1             ; lsb 7.3% of nominal
 XC1P1 XP C1P1 cap_cmim w=13.62u l=13.62u m=2
 XC1P2 XP C1P2 cap_cmim w=13.62u l=13.62u m=4
@@ -29,7 +29,7 @@ XS1P1 C1P1 TRIM1 OUTP VSS sg13_hv_nmos w=16u l=0.45u m=2
 XS1P2 C1P2 TRIM2 OUTP VSS sg13_hv_nmos w=16u l=0.45u m=4
 
 * c2 bank, out to ground
-XC2P OUTP VSS cap_cmim w=25.97u l=25.97u
+XC2P OUTP VSS cap_cmim w=7.17u l=7.17u m=13
 XC2P0 OUTP C2P0 cap_cmim w=7.17u l=7.17u m=1
 XC2P1 OUTP C2P1 cap_cmim w=7.17u l=7.17u m=2
 XC2P2 OUTP C2P2 cap_cmim w=7.17u l=7.17u m=4
@@ -38,7 +38,7 @@ XS2P1 C2P1 TRIM1 VSS VSS sg13_hv_nmos w=6.3u l=0.45u m=2
 XS2P2 C2P2 TRIM2 VSS VSS sg13_hv_nmos w=6.3u l=0.45u m=4
 
 * c3 bank, y to ground
-XC3P YP VSS cap_cmim w=13.81u l=13.81u
+XC3P YP VSS cap_cmim w=4.97u l=4.97u m=8
 XC3P0 YP C3P0 cap_cmim w=4.97u l=4.97u m=1
 XC3P1 YP C3P1 cap_cmim w=4.97u l=4.97u m=2
 XC3P2 YP C3P2 cap_cmim w=4.97u l=4.97u m=4
@@ -57,13 +57,13 @@ XM2N OUTN YN VDD VDD sg13_hv_pmos w=43.6u l=0.45u ng=8
 XM3N VSS XN YN YN sg13_hv_pmos w=13u l=0.45u ng=4
 
 XMN1N N1N VBN S1N VSS sg13_hv_nmos w=4u l=1u m=6
-XRN1N S1N VSS VSS rppd w=1u l=58u m=6
+XRN1N S1N VSS VSS rppd w=1u l=29u m=6
 XMC1N XN VBNC N1N VSS sg13_hv_nmos w=4u l=0.45u m=6
 
 XRP2N VDD P2N VSS rppd w=1u l=77u m=15
 XMP2N YN VBP P2N VDD sg13_hv_pmos w=9u l=0.45u ng=2 m=15
 
-XC1N OUTN XN cap_cmim w=44.88u l=44.88u
+XC1N XN OUTN cap_cmim w=13.62u l=13.62u m=11
 XC1N0 XN C1N0 cap_cmim w=13.62u l=13.62u m=1
 XC1N1 XN C1N1 cap_cmim w=13.62u l=13.62u m=2
 XC1N2 XN C1N2 cap_cmim w=13.62u l=13.62u m=4
@@ -71,7 +71,7 @@ XS1N0 C1N0 TRIM0 OUTN VSS sg13_hv_nmos w=16u l=0.45u m=1
 XS1N1 C1N1 TRIM1 OUTN VSS sg13_hv_nmos w=16u l=0.45u m=2
 XS1N2 C1N2 TRIM2 OUTN VSS sg13_hv_nmos w=16u l=0.45u m=4
 
-XC2N OUTN VSS cap_cmim w=25.97u l=25.97u
+XC2N OUTN VSS cap_cmim w=7.17u l=7.17u m=13
 XC2N0 OUTN C2N0 cap_cmim w=7.17u l=7.17u m=1
 XC2N1 OUTN C2N1 cap_cmim w=7.17u l=7.17u m=2
 XC2N2 OUTN C2N2 cap_cmim w=7.17u l=7.17u m=4
@@ -79,7 +79,7 @@ XS2N0 C2N0 TRIM0 VSS VSS sg13_hv_nmos w=6.3u l=0.45u m=1
 XS2N1 C2N1 TRIM1 VSS VSS sg13_hv_nmos w=6.3u l=0.45u m=2
 XS2N2 C2N2 TRIM2 VSS VSS sg13_hv_nmos w=6.3u l=0.45u m=4
 
-XC3N YN VSS cap_cmim w=13.81u l=13.81u
+XC3N YN VSS cap_cmim w=4.97u l=4.97u m=8
 XC3N0 YN C3N0 cap_cmim w=4.97u l=4.97u m=1
 XC3N1 YN C3N1 cap_cmim w=4.97u l=4.97u m=2
 XC3N2 YN C3N2 cap_cmim w=4.97u l=4.97u m=4
