@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/jorf.toml
 
-.PHONY: all setup build tables sizes sim test signoff sweeps plots clean
+.PHONY: all setup build tables sizes sim test signoff sweeps crossings plots clean
 
 all: build test
 
@@ -39,6 +39,23 @@ sweeps: setup
 	signoff sim $(CONFIG) sweep --corner slow_cold > build/sweep_slow_cold.log
 	signoff sim $(CONFIG) sweep --corner fast_hot --at temp=-40 > build/sweep_fast_cold.log
 	$(PYTHON) scripts/sweep_table.py build/sweep_slow_cold.log build/sweep_fast_cold.log > doc/sweeps.csv
+
+# shortest benches at the crossings of process, passives, temperature and supply, too long
+# for CI; the figures go to doc/crossings.csv
+CROSSINGS := crossings/jorf_crossings.toml
+CROSSING_CORNERS := ss_bcs ff_wcs tt_wcs tt_bcs sf_wcs sf_bcs fs_wcs fs_bcs ss_typ ff_typ
+CROSSING_BENCHES := headroom step hd3 startup trim
+ENDS := --at temp=-40,125 --at vdd=3.0,3.6
+crossings: setup
+	mkdir -p build/crossings
+	for corner in $(CROSSING_CORNERS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    case $$bench in step) at="$(ENDS)" ;; *) at="" ;; esac; \
+	    signoff sim $(CROSSINGS) $$bench --corner $$corner $$at > build/crossings/$$bench.$$corner.log || exit 1; \
+	    cp build/signoff/jorf_crossings.sim.$$bench/spec/values.csv build/crossings/$$bench.$$corner.csv || exit 1; \
+	  done; \
+	done
+	$(PYTHON) scripts/crossings_table.py build/crossings/*.csv --out doc/crossings.csv
 
 # response of the eight codes at tt, from the ac run of `make sim`
 plots: sim

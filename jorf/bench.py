@@ -12,7 +12,6 @@ CODES = range(8)
 TARGET_MHZ = 50.0
 TRIM_TEMP = 27
 TRIM_VDD = 3.3
-LEAF_CELLS = ("jorf_bias", "jorf_mirror", "jorf_vcm", "jorf_stage3", "jorf_stage2")
 TIMEOUT_S = 1800
 
 
@@ -34,8 +33,15 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
+def netlist_cells():
+    """Names of the subcircuits that $SIGNOFF_NETLIST defines."""
+    text = pathlib.Path(environment("SIGNOFF_NETLIST")).read_text()
+    return {match.lower() for match in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.I | re.M)}
+
+
 def deck_body(name):
-    """The deck's own lines, less the models and leaf cells that the header and netlist give."""
+    """The deck's own lines, less the models that the header gives and the cells that the netlist gives."""
+    given = netlist_cells()
     lines = (ROOT / "benches" / name).read_text().splitlines()
     title, body = lines[0], []
     for line in lines[1:]:
@@ -44,7 +50,7 @@ def deck_body(name):
             continue
         if text.startswith(".include"):
             target = line.split(None, 1)[1].strip().strip("'\"")
-            if pathlib.Path(target).stem in LEAF_CELLS:
+            if pathlib.Path(target).stem in given:
                 continue
             line = f".include {ROOT / target}"
         if text.startswith(".param"):
@@ -94,7 +100,7 @@ def pick_code(workdir):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m jorf.bench")
-    parser.add_argument("kind", choices=["trim", "hd3", "noise"])
+    parser.add_argument("kind", choices=["trim", "stage3", "hd3", "noise"])
     args = parser.parse_args(argv)
     try:
         workdir = pathlib.Path(environment("SIGNOFF_DIR"))
@@ -110,6 +116,11 @@ def main(argv=None):
             figures += [("f3db_mhz", measure.f3db(freq, h) / 1e6),
                         ("peaking_db", measure.peaking_db(freq, h)),
                         ("rejection_db", measure.rejection_db(freq, h, at=post.REJECTION_HZ))]
+        elif args.kind == "stage3":
+            folder = run_deck("ac.sp", workdir / "held", temp, vdd, code)
+            data = measure.read_wrdata(folder / f"poles_code{code}.txt", complex_vectors=("vout", "vmid"))
+            figures += [("f3db_mhz", measure.f3db(data["frequency"], data["vmid"]) / 1e6),
+                        ("filter_f3db_mhz", measure.f3db(data["frequency"], data["vout"]) / 1e6)]
         else:
             folder = run_deck(f"{args.kind}.sp", workdir / args.kind, temp, vdd, code)
             figures += post.KINDS[args.kind](str(folder))

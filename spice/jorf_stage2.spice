@@ -20,19 +20,19 @@ XMP2P YP VBP P2P VDD sg13_hv_pmos w=9u l=0.45u ng=2 m=15      ; unit: 10 uA
 
 * c1 bank, out to x; switches on the x side, the only one with gate drive at the
 * top of the window, and kept small because their channel capacitance loads x
-XC1P OUTP XP cap_cmim w=23.01u l=23.01u                      ; 0.79 of nominal less parasitics
-XC1P0 OUTP C1P0 cap_cmim w=6.98u l=6.98u m=1             ; lsb 7.3% of nominal
-XC1P1 OUTP C1P1 cap_cmim w=6.98u l=6.98u m=2
-XC1P2 OUTP C1P2 cap_cmim w=6.98u l=6.98u m=4
+XC1P OUTP XP cap_cmim w=23.91u l=23.91u                      ; 0.79 of nominal less parasitics
+XC1P0 OUTP C1P0 cap_cmim w=6.13u l=6.13u m=1             ; lsb 7.3% of nominal
+XC1P1 OUTP C1P1 cap_cmim w=6.13u l=6.13u m=2
+XC1P2 OUTP C1P2 cap_cmim w=6.13u l=6.13u m=4
 XS1P0 C1P0 TRIM0 XP VSS sg13_hv_nmos w=1.5u l=0.45u m=1     ; 2.6k at 1.3 V of gate drive, 200 ps with the lsb
 XS1P1 C1P1 TRIM1 XP VSS sg13_hv_nmos w=1.5u l=0.45u m=2
 XS1P2 C1P2 TRIM2 XP VSS sg13_hv_nmos w=1.5u l=0.45u m=4
 
 * c2 bank, out to ground
-XC2P OUTP VSS cap_cmim w=19.33u l=19.33u
-XC2P0 OUTP C2P0 cap_cmim w=9.99u l=9.99u m=1
-XC2P1 OUTP C2P1 cap_cmim w=9.99u l=9.99u m=2
-XC2P2 OUTP C2P2 cap_cmim w=9.99u l=9.99u m=4
+XC2P OUTP VSS cap_cmim w=16.66u l=16.66u
+XC2P0 OUTP C2P0 cap_cmim w=11.21u l=11.21u m=1
+XC2P1 OUTP C2P1 cap_cmim w=11.21u l=11.21u m=2
+XC2P2 OUTP C2P2 cap_cmim w=11.21u l=11.21u m=4
 XS2P0 C2P0 TRIM0 VSS VSS sg13_hv_nmos w=10u l=0.45u m=1
 XS2P1 C2P1 TRIM1 VSS VSS sg13_hv_nmos w=10u l=0.45u m=2
 XS2P2 C2P2 TRIM2 VSS VSS sg13_hv_nmos w=10u l=0.45u m=4
@@ -54,18 +54,18 @@ XMC1N XN VBNC N1N VSS sg13_hv_nmos w=4u l=0.45u m=6
 XRP2N VDD P2N VSS rppd w=1u l=77u m=15
 XMP2N YN VBP P2N VDD sg13_hv_pmos w=9u l=0.45u ng=2 m=15
 
-XC1N OUTN XN cap_cmim w=23.01u l=23.01u
-XC1N0 OUTN C1N0 cap_cmim w=6.98u l=6.98u m=1
-XC1N1 OUTN C1N1 cap_cmim w=6.98u l=6.98u m=2
-XC1N2 OUTN C1N2 cap_cmim w=6.98u l=6.98u m=4
+XC1N OUTN XN cap_cmim w=23.91u l=23.91u
+XC1N0 OUTN C1N0 cap_cmim w=6.13u l=6.13u m=1
+XC1N1 OUTN C1N1 cap_cmim w=6.13u l=6.13u m=2
+XC1N2 OUTN C1N2 cap_cmim w=6.13u l=6.13u m=4
 XS1N0 C1N0 TRIM0 XN VSS sg13_hv_nmos w=1.5u l=0.45u m=1
 XS1N1 C1N1 TRIM1 XN VSS sg13_hv_nmos w=1.5u l=0.45u m=2
 XS1N2 C1N2 TRIM2 XN VSS sg13_hv_nmos w=1.5u l=0.45u m=4
 
-XC2N OUTN VSS cap_cmim w=19.33u l=19.33u
-XC2N0 OUTN C2N0 cap_cmim w=9.99u l=9.99u m=1
-XC2N1 OUTN C2N1 cap_cmim w=9.99u l=9.99u m=2
-XC2N2 OUTN C2N2 cap_cmim w=9.99u l=9.99u m=4
+XC2N OUTN VSS cap_cmim w=16.66u l=16.66u
+XC2N0 OUTN C2N0 cap_cmim w=11.21u l=11.21u m=1
+XC2N1 OUTN C2N1 cap_cmim w=11.21u l=11.21u m=2
+XC2N2 OUTN C2N2 cap_cmim w=11.21u l=11.21u m=4
 XS2N0 C2N0 TRIM0 VSS VSS sg13_hv_nmos w=10u l=0.45u m=1
 XS2N1 C2N1 TRIM1 VSS VSS sg13_hv_nmos w=10u l=0.45u m=2
 XS2N2 C2N2 TRIM2 VSS VSS sg13_hv_nmos w=10u l=0.45u m=4
