@@ -1,9 +1,9 @@
 PYTHON ?= python3
 CONFIG := signoff/jorf.toml
 
-.PHONY: all setup build tables sizes sim test signoff sweeps crossings plots clean
+.PHONY: all setup build tables layout sizes sim test signoff sweeps crossings plots clean
 
-all: build test
+all: build layout test
 
 # python packages the project imports
 setup:
@@ -16,6 +16,10 @@ tables:
 	$(PYTHON) scripts/gmid_tables.py --jobs 4 --out build/tables
 	cmp build/tables/sg13_hv_pmos.csv tables/sg13_hv_pmos.csv
 	cmp build/tables/sg13_hv_nmos.csv tables/sg13_hv_nmos.csv
+
+# third-order stage drawn from the kit's PCells; the GDS is never committed
+layout: setup
+	$(PYTHON) layout/jorf_stage3.py build/gds/jorf_stage3.gds
 
 sizes:
 	$(PYTHON) scripts/size.py
@@ -58,9 +62,11 @@ crossings: setup
 	$(PYTHON) scripts/crossings_table.py build/crossings/*.csv --out doc/crossings.csv
 
 # response of the eight codes at tt, from the ac run of `make sim`
-plots: sim
+plots: sim layout
 	$(PYTHON) scripts/plot_ac.py build/signoff/jorf.sim.ac/spec/ac/tt doc/ac_codes.png \
-	  --label "ac bench, tt, schematic, signoff sim signoff/jorf.toml ac --corner tt"
+	  --label "ac bench, tt, extracted stage 3, signoff sim signoff/jorf.toml ac --corner tt"
+	$(PYTHON) scripts/plot_layout.py build/gds/jorf_stage3.gds doc/jorf_stage3_layout.png --cell jorf_stage3 \
+	  --label "jorf_stage3, build/gds/jorf_stage3.gds from make layout"
 
 clean:
 	rm -rf build spec

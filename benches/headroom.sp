@@ -35,5 +35,11 @@ foreach stage xstage3 xstage2
     echo "{$stage}.{$device} = $&margin" >> headroom.par
   end
 end
+
+* follower gm ro of stage 3, which the step bench cannot read on a drawn stage
+foreach device xm1p xm2p
+  let gmro = @n.xdut.xstage3.{$device}.nsg13_hv_pmos[gm] / @n.xdut.xstage3.{$device}.nsg13_hv_pmos[gds]
+  echo "gmro_xstage3_{$device} = $&gmro"
+end
 .endc
 .end

@@ -23,7 +23,8 @@ echo "core_ua = $&core_ua"
 
 * gate capacitance that the follower's own source does not bootstrap is counted, the rest is not;
 * the wire and n-well estimates of the netlists are added
-foreach stage xstage3 xstage2
+* stage 3 is drawn, so its node loads come from the extraction
+foreach stage xstage2
   let gate2 = @n.xdut.{$stage}.xm2p.nsg13_hv_pmos[cgg]
   let gate3 = @n.xdut.{$stage}.xm3p.nsg13_hv_pmos[cgg] - @n.xdut.{$stage}.xm3p.nsg13_hv_pmos[cgs]
   let well3 = @n.xdut.{$stage}.xm3p.nsg13_hv_pmos[cjd]

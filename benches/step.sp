@@ -38,7 +38,8 @@ let core_ua = @n.xdut.xbias.xmp1.nsg13_hv_pmos[ids] * 1e6
 echo "core_ua = $&core_ua"
 
 * follower gm ro, which sets the settled gain
-foreach stage xstage3 xstage2
+* Stage 3 is read in the headroom bench's schematic run, because a drawn stage renumbers its devices.
+foreach stage xstage2
   foreach device xm1p xm2p
     let gmro = @n.xdut.{$stage}.{$device}.nsg13_hv_pmos[gm] / @n.xdut.{$stage}.{$device}.nsg13_hv_pmos[gds]
     echo "gmro_{$stage}_{$device} = $&gmro"

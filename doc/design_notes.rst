@@ -99,3 +99,45 @@ that no one node carries it:
      - 8.9 %
 
 None of these went in. The row stays open in signoff/pending.
+
+IB1 cascode in triode at slow MOS with bcs resistors, hot
+---------------------------------------------------------
+The crossing of the ss MOS corner with bcs resistors and capacitors at 125 C and 3.0 V put the
+stage-3 IB1 cascode 37 mV into triode (headroom bench, ``make crossings``). The constant-gm
+current follows the low resistor while the slow thresholds raise M2 and M3's VSG, so node X
+falls. The unit's 15 kOhm degeneration dropped 0.23 V there. The degeneration of every sink
+unit is now 7.5 kOhm (rppd 1 um x 29 um), and the VBNC generator's resistor is lowered by the
+same 7.5 kOhm, so the main device keeps its VDS and the cascode gains the difference. The
+least cascode margin over the crossings is now 62 mV, and IB1's noise gm rises from 36 to
+50 uS a unit, which the noise rows absorb.
+
+VCMI off the window centre at fast MOS with wcs resistors, hot
+--------------------------------------------------------------
+At ff with wcs passives, 125 C and 3.6 V, stage-3 M1 on the low input peak had 19 mV of
+headroom while stage-2 M2 on the high peak had 120 mV, so VCMI sat about 50 mV below the
+window centre. Two causes added up. The source unit feeding the midpoint and the sink below
+the last diode never carried exactly the same current, and their difference flowed into the
+200 kOhm divider, so VCMI moved with supply at 0.955 V/V and with the MOS corner. VCMI is
+now the tap of a divider between two replica stacks, VDD - 3 V1 and VDD - V1 - V3, which no
+other current loads, and the tap sits at 0.55 of the way from the first to the second. The
+least headroom over the ten crossings is 62 mV.
+
+Q of the pole pairs changes with the code, fixed
+------------------------------------------------
+The high-Q pair's Q ran from 1.77 at code 0 to 1.53 at code 7. The stage-2 node X and Y
+poles stay put while the trim moves the main poles, so their excess phase is largest at the
+small codes. Stage 2's C2 bank now spans a wider ratio than its C1 bank (1.87 against 1.46
+over the codes, the product unchanged), so C2/C1 falls toward code 0 and cancels the rise.
+The high-Q pair now reads 1.611 to 1.620 over the codes at tt, ``pole_q`` is 2.9 % (the low-Q
+pair of stage 3 sets it), and the step overshoot at code 0 is 15.2 % at fast_hot, against
+17.0 % before. The trim span of the corner fell from 1.61 to 1.50, because the old span was
+partly the Q error.
+
+Corner spread over mismatch from the bias core
+----------------------------------------------
+With ten mismatch samples at tt the untrimmed corner at code 3 spread with a sigma of 5.4 %,
+and every sample's corner followed its core current, which spread by 3.3 %. The threshold
+mismatch of the core pair across the 0.16 V on its resistor set it. The core branches are now
+four times wider at the same current density (40 uA, resistor 4 um wide), which halves the
+threshold mismatch and leaves the mirror copies unchanged. The core current spread fell to
+2.0 % and the corner's to 3.5 % (30 samples).

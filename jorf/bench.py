@@ -33,15 +33,33 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
-def netlist_cells():
-    """Names of the subcircuits that $SIGNOFF_NETLIST defines."""
-    text = pathlib.Path(environment("SIGNOFF_NETLIST")).read_text()
+SCHEMATICS = ("jorf_bias", "jorf_mirror", "jorf_vcm", "jorf_stage3", "jorf_stage2")
+
+# stage-3 devices as (drain, source) nets, for VDS read off the drawn stage
+STAGE3_TERMINALS = {}
+for _half in "pn":
+    STAGE3_TERMINALS |= {
+        f"xstage3.xm1{_half}": (f"x{_half}", f"xdut.mid{_half}"),
+        f"xstage3.xm2{_half}": (f"xdut.mid{_half}", "vdd"),
+        f"xstage3.xmp2{_half}": (f"y{_half}", f"p2{_half}"),
+        f"xstage3.xmn1{_half}": (f"n1{_half}", f"s1{_half}"),
+        f"xstage3.xmc1{_half}": (f"x{_half}", f"n1{_half}"),
+    }
+
+
+def schematic_netlist():
+    """Every leaf cell as its schematic, for device figures that an extracted netlist cannot give."""
+    return "\n".join((ROOT / "spice" / f"{cell}.spice").read_text() for cell in SCHEMATICS)
+
+
+def netlist_cells(text):
+    """Names of the subcircuits that a netlist defines."""
     return {match.lower() for match in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.I | re.M)}
 
 
-def deck_body(name):
+def deck_body(name, netlist):
     """The deck's own lines, less the models that the header gives and the cells that the netlist gives."""
-    given = netlist_cells()
+    given = netlist_cells(netlist)
     lines = (ROOT / "benches" / name).read_text().splitlines()
     title, body = lines[0], []
     for line in lines[1:]:
@@ -68,11 +86,13 @@ def header_at(temp, vdd):
     return kept
 
 
-def run_deck(name, folder, temp, vdd, code):
-    """Run benches/NAME in FOLDER at the given temperature, supply and trim code."""
+def run_deck(name, folder, temp, vdd, code, netlist=None):
+    """Run benches/NAME in FOLDER at the given temperature, supply and trim code, on the run's
+    netlist or on the one given."""
     folder.mkdir(parents=True, exist_ok=True)
-    title, body = deck_body(name)
-    netlist = pathlib.Path(environment("SIGNOFF_NETLIST")).read_text()
+    if netlist is None:
+        netlist = pathlib.Path(environment("SIGNOFF_NETLIST")).read_text()
+    title, body = deck_body(name, netlist)
     lines = [title] + header_at(temp, vdd) + [netlist] + body
     lines += [f".param vdd={vdd} code={code}", f".temp {temp}", ".end"]
     (folder / "run.sp").write_text("\n".join(lines) + "\n")
@@ -98,14 +118,54 @@ def pick_code(workdir):
     return code, corners[code]
 
 
+def shifted_margins(margins, reference, levels, terminals=None):
+    """Schematic margins with each listed device's VDS moved from the reference nets to the run's."""
+    margins, shift = dict(margins), {}
+    for device, (drain, source) in (terminals or STAGE3_TERMINALS).items():
+        if device not in margins:
+            raise ValueError(f"no margin for {device}")
+        missing = [net for net in (drain, source) if net not in levels or net not in reference]
+        if missing:
+            raise ValueError(f"net {missing[0]} of {device} is missing")
+        shift[device] = abs(levels[drain] - levels[source]) - abs(reference[drain] - reference[source])
+        margins[device] += shift[device]
+    return margins, shift
+
+
+def headroom(workdir, temp, vdd):
+    """Least VDS - vdss over the signal path. vdss and VDS come from the schematic; for the
+    stage-3 devices VDS is then moved by the difference between the run's nets and the
+    schematic's, so a drawn stage is judged on its own operating point."""
+    schematic = run_deck("headroom.sp", workdir / "schematic", temp, vdd, 3, schematic_netlist())
+    schematic_nets = run_deck("headroom_nets.sp", workdir / "schematic_nets", temp, vdd, 3, schematic_netlist())
+    drawn = run_deck("headroom_nets.sp", workdir / "drawn", temp, vdd, 3)
+    margins, shift = shifted_margins(post.read_par(schematic / "headroom.par", ()),
+                                     post.read_par(schematic_nets / "nets.par", ()),
+                                     post.read_par(drawn / "nets.par", ()))
+    least = post.least_margin(margins)
+    figures = least[:1] + [("drawn_shift_mv", max(map(abs, shift.values())) * 1e3)]
+    for line in (drawn / "run.log").read_text().splitlines():
+        if line.startswith(("core_ua =", "vcmi =")):
+            name, value = line.split("=")
+            figures.append((name.strip(), float(value)))
+    for line in (schematic / "run.log").read_text().splitlines():
+        if line.startswith("gmro_"):
+            name, value = line.split("=")
+            figures.append((f"{name.strip()}_schematic", float(value)))
+    return figures + least[1:]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m jorf.bench")
-    parser.add_argument("kind", choices=["trim", "stage3", "hd3", "noise"])
+    parser.add_argument("kind", choices=["trim", "stage3", "hd3", "noise", "headroom"])
     args = parser.parse_args(argv)
     try:
         workdir = pathlib.Path(environment("SIGNOFF_DIR"))
         temp = float(environment("SIGNOFF_TEMP"))
         vdd = float(environment("SIGNOFF_VDD"))
+        if args.kind == "headroom":
+            post.emit(headroom(workdir, temp, vdd))
+            return 0
         code, picked = pick_code(workdir)
         figures = [("code", code), ("pick_f3db_mhz", picked)]
 

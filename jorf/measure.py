@@ -387,7 +387,9 @@ def noise_contributions(vectors, f_low, f_high, prefix="onoise_n."):
         # suffixed partial sources (device_flicker, device_idid, ...) belong to their device's total
         parent = next((other for other in totals if other != device and device.startswith(other + "_")), None)
         if parent is None:
-            devices[device] = integrated_noise(freq, density, f_low, f_high)
+            # a dummy device with every terminal on one net makes no noise
+            silent = not np.any(np.asarray(density, dtype=float))
+            devices[device] = 0.0 if silent else integrated_noise(freq, density, f_low, f_high)
     if not devices:
         raise ValueError("no per-device noise densities")
     return devices

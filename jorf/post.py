@@ -135,10 +135,9 @@ def post_sweep(folder):
     return figures
 
 
-def post_headroom(folder):
-    margins = read_par(os.path.join(folder, "headroom.par"), ())
+def least_margin(margins):
     if not margins:
-        raise ValueError(f"{folder}: headroom.par lists no devices")
+        raise ValueError("the headroom run lists no devices")
     device, least = measure.worst(margins, "min")
     return [("headroom_mv", least * 1e3), (f"# least margin: {device}", None)]
 
@@ -189,8 +188,7 @@ def emit(figures):
         print(name if value is None else f"{name} = {value:.6g}")
 
 
-KINDS = {"ac": post_ac, "hd3": post_hd3, "noise": post_noise, "step": post_step,
-         "headroom": post_headroom, "sweep": post_sweep}
+KINDS = {"ac": post_ac, "hd3": post_hd3, "noise": post_noise, "step": post_step, "sweep": post_sweep}
 
 
 def main(argv=None):

@@ -46,11 +46,6 @@ XS3P0 C3P0 TRIM0 VSS VSS sg13_hv_nmos w=2.3u l=0.45u m=1
 XS3P1 C3P1 TRIM1 VSS VSS sg13_hv_nmos w=2.3u l=0.45u m=2
 XS3P2 C3P2 TRIM2 VSS VSS sg13_hv_nmos w=2.3u l=0.45u m=4
 
-* estimated wire and n-well loads
-CWXP XP VSS 15f
-CWOP OUTP VSS 60f                                          ; m1 n-well 40f, wire 20f
-CWYP YP VSS 20f                                            ; m3 n-well 10f, wire 10f
-
 * negative half
 XM1N XN INN OUTN OUTN sg13_hv_pmos w=43.6u l=0.45u ng=8
 XM2N OUTN YN VDD VDD sg13_hv_pmos w=43.6u l=0.45u ng=8
@@ -86,9 +81,5 @@ XC3N2 YN C3N2 cap_cmim w=4.97u l=4.97u m=4
 XS3N0 C3N0 TRIM0 VSS VSS sg13_hv_nmos w=2.3u l=0.45u m=1
 XS3N1 C3N1 TRIM1 VSS VSS sg13_hv_nmos w=2.3u l=0.45u m=2
 XS3N2 C3N2 TRIM2 VSS VSS sg13_hv_nmos w=2.3u l=0.45u m=4
-
-CWXN XN VSS 15f
-CWON OUTN VSS 60f
-CWYN YN VSS 20f
 
 .ends jorf_stage3

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from jorf import measure, poles, post
+from jorf import bench, measure, poles, post
 
 BAND = (10e3, 50e6)
 
@@ -93,6 +93,14 @@ def test_contributions_integrate_each_device_total_only():
     assert shares["xb.r1"] == pytest.approx(expected_rms(3e-9), rel=1e-6)
 
 
+def test_contributions_count_a_silent_dummy_as_zero():
+    freq = sweep()
+    vectors = {"frequency": freq, "onoise_n.xa.m1": flat(freq, 4e-9), "onoise_n.xa.x12": flat(freq, 0.0)}
+    shares = measure.noise_contributions(vectors, *BAND)
+    assert shares["xa.x12"] == 0.0
+    assert shares["xa.m1"] == pytest.approx(expected_rms(4e-9), rel=1e-6)
+
+
 def test_contributions_without_devices_fail():
     freq = sweep()
     with pytest.raises(ValueError, match="per-device"):
@@ -132,26 +140,50 @@ def test_post_noise_without_a_switch_fails(tmp_path):
 # headroom
 
 @pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
-def test_headroom_takes_the_least_margin(tmp_path, order):
+def test_headroom_takes_the_least_margin(order):
     margins = {"a": 0.212, "b": 0.047}
-    (tmp_path / "headroom.par").write_text("".join(f"{name} = {margins[name]}\n" for name in order))
-    figures = post.post_headroom(str(tmp_path))
+    figures = post.least_margin({name: margins[name] for name in order})
     assert figures[0] == ("headroom_mv", pytest.approx(47.0))
     assert figures[1][0].endswith(": b")
 
 
-def test_headroom_keeps_the_sign_of_a_negative_margin(tmp_path):
-    (tmp_path / "headroom.par").write_text("a = 0.1\nb = -0.03\n")
-    assert post.post_headroom(str(tmp_path))[0] == ("headroom_mv", pytest.approx(-30.0))
+def test_headroom_keeps_the_sign_of_a_negative_margin():
+    assert post.least_margin({"a": 0.1, "b": -0.03})[0] == ("headroom_mv", pytest.approx(-30.0))
 
 
-def test_headroom_empty_or_garbled_fails(tmp_path):
-    (tmp_path / "headroom.par").write_text("# nothing\n")
+def test_headroom_empty_fails():
     with pytest.raises(ValueError, match="no devices"):
-        post.post_headroom(str(tmp_path))
-    (tmp_path / "headroom.par").write_text("a = 0.1x\n")
-    with pytest.raises(ValueError, match="unparsable"):
-        post.post_headroom(str(tmp_path))
+        post.least_margin({})
+
+
+TERMINALS = {"m1": ("x", "out"), "mn": ("n1", "s1")}
+REFERENCE = {"x": 1.50, "out": 2.00, "n1": 0.60, "s1": 0.20}
+
+
+def test_drawn_nets_move_the_margin_by_their_vds_change():
+    levels = dict(REFERENCE, x=1.52)
+    margins, shift = bench.shifted_margins({"m1": 0.100, "mn": 0.080, "other": 0.3}, REFERENCE, levels, TERMINALS)
+    assert shift["m1"] == pytest.approx(-0.020)
+    assert shift["mn"] == pytest.approx(0.0)
+    assert margins == {"m1": pytest.approx(0.080), "mn": pytest.approx(0.080), "other": 0.3}
+
+
+def test_drawn_nets_move_an_nmos_margin_up_when_its_drain_rises():
+    levels = dict(REFERENCE, n1=0.65)
+    margins, _ = bench.shifted_margins({"m1": 0.1, "mn": 0.080}, REFERENCE, levels, TERMINALS)
+    assert margins["mn"] == pytest.approx(0.130)
+
+
+def test_drawn_nets_missing_a_net_or_a_device_fail():
+    with pytest.raises(ValueError, match="net s1"):
+        bench.shifted_margins({"m1": 0.1, "mn": 0.08}, REFERENCE, {"x": 1.5, "out": 2.0, "n1": 0.6}, TERMINALS)
+    with pytest.raises(ValueError, match="no margin for mn"):
+        bench.shifted_margins({"m1": 0.1}, REFERENCE, REFERENCE, TERMINALS)
+
+
+def test_stage3_terminals_cover_both_halves():
+    assert len(bench.STAGE3_TERMINALS) == 10
+    assert bench.STAGE3_TERMINALS["xstage3.xm1n"] == ("xn", "xdut.midn")
 
 
 # pole pairs

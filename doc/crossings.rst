@@ -1,0 +1,126 @@
+Crossings
+=========
+
+The three sign-off corners move the MOS devices and the passives together. The constant-gm
+current follows the resistor corner while the thresholds follow the MOS corner, so the
+common-mode window and the current-source headroom are tightest where the two cross. The
+shortest bench of each block was therefore run at ten crossings inside the specification's
+ranges, each at -40 and 125 C and at 3.0 and 3.6 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - Resistors and capacitors
+   * - ss_bcs, ff_wcs
+     - ss, ff
+     - the opposite extreme (bcs, wcs)
+   * - tt_wcs, tt_bcs
+     - tt
+     - wcs, bcs
+   * - sf_wcs, sf_bcs, fs_wcs, fs_bcs
+     - sf, fs
+     - wcs, bcs
+   * - ss_typ, ff_typ
+     - ss, ff
+     - typical
+
+The slow and cold case is the sign-off corner slow_cold, and the fast and hot case at low
+supply is fast_hot at 125 C and 3.0 V. Both run in CI and are not repeated here.
+
+Runs
+----
+``make crossings`` runs the benches headroom (jorf_vcm, the mirrors and both stages at DC),
+step (stability and gain of the whole filter at codes 0 and 7), hd3 (linearity),
+startup (jorf_bias and jorf_mirror) and trim (corner, peaking and rejection after trim) with
+``signoff sim`` on ``crossings/jorf_crossings.toml``, which adds the ten corners to the
+sign-off configuration. It takes 13 minutes on 8 cores and writes every row's value at every
+point to doc/crossings.csv. The table below gives the extremes of that file.
+
+Results
+-------
+From ``make crossings`` on the schematic netlists, after the repairs below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst over the crossings
+     - Where
+   * - headroom
+     - at least 50 mV
+     - 62.2 mV
+     - ff_wcs, 125 C, 3.6 V
+   * - hd3
+     - at most -50 dBc
+     - -57.6 dBc
+     - ff_wcs, 125 C, 3.6 V
+   * - stability (overshoot, codes 0 and 7)
+     - at most 18 %
+     - 15.2 %
+     - ss_bcs, 125 C, 3.0 V
+   * - function (settled gain)
+     - -1 to 0.5 dB
+     - -0.18 dB
+     - ff_typ, 125 C, 3.6 V
+   * - corner_trimmed
+     - 45 to 55 MHz
+     - 47.9 to 51.1 MHz
+     - ss_typ, 125 C, 3.0 V and tt_bcs, -40 C, 3.6 V
+   * - peaking
+     - at most 1 dB
+     - 0.16 dB
+     - fs_bcs, -40 C, 3.0 V
+   * - rejection_200mhz
+     - at least 45 dB
+     - 55.1 dB
+     - ff_wcs, -40 C, 3.6 V
+   * - startup, startup_supply_temp
+     - at most 5 us
+     - 0.07 us
+     - ss_typ, -40 C, 3.0 V
+   * - startup_slow_ramp
+     - at most 5 us
+     - 0 us
+     - every crossing
+
+Every block worked at every crossing, and every row held.
+
+Misses and repairs
+------------------
+The first run of the crossings, on the design before the repairs, missed the headroom row at
+five points. The table keeps them with the repair that closed each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Least headroom, first run
+     - Device
+     - Repair
+   * - ss_bcs, 125 C, 3.0 V
+     - -37 mV
+     - stage-3 IB1 cascode (node X low)
+     - sink degeneration 15 to 7.5 kOhm, VBNC generator resistor lowered with it
+   * - ff_wcs, 125 C, 3.6 V
+     - 19 mV
+     - stage-3 M1 on the low input peak
+     - VCMI from a divider between two replica stacks, tapped at 0.55
+   * - ff_typ, 125 C, 3.6 V
+     - 37 mV
+     - stage-3 M1
+     - as above
+   * - ff_wcs, 125 C, 3.0 V
+     - 46 mV
+     - stage-3 M1
+     - as above
+   * - sf_wcs, 125 C, 3.6 V
+     - 47 mV
+     - stage-3 M1
+     - as above
+
+The two points with the largest misses are kept in signoff/jorf.toml as the corners
+slow_bcs_hot (ss, bcs, 3.0 V, 125 C) and fast_wcs_hot (ff, wcs, 3.6 V, 125 C), where every
+row, the headroom row among them, runs in CI. The design notes give the cause of each miss.
