@@ -47,6 +47,20 @@ for _half in "pn":
     }
 
 
+# n-well junctions of the drawn stage at their operating bias, which the extraction leaves out:
+# the two M1 wells of a half on its output (103 um2, 57 um of edge) and the M3 well on Y
+WELL_LOADS = {"OUTP": 18e-15, "OUTN": 18e-15, "yp": 7.5e-15, "yn": 7.5e-15}
+
+
+def with_wells(netlist, cell="jorf_stage3"):
+    """The netlist with WELL_LOADS added to CELL as capacitors to VSS."""
+    pattern = re.compile(rf"^(\s*\.ends\s+{cell}\b.*)$", re.I | re.M)
+    if len(pattern.findall(netlist)) != 1:
+        raise ValueError(f"the netlist does not end {cell} exactly once")
+    lines = "\n".join(f"cwell_{net.lower()} {net} VSS {value:.4g}" for net, value in WELL_LOADS.items())
+    return pattern.sub(lambda match: f"{lines}\n{match.group(1)}", netlist)
+
+
 def schematic_netlist():
     """Every leaf cell as its schematic, for device figures that an extracted netlist cannot give."""
     return "\n".join((ROOT / "spice" / f"{cell}.spice").read_text() for cell in SCHEMATICS)
@@ -181,6 +195,11 @@ def main(argv=None):
             data = measure.read_wrdata(folder / f"poles_code{code}.txt", complex_vectors=("vout", "vmid"))
             figures += [("f3db_mhz", measure.f3db(data["frequency"], data["vmid"]) / 1e6),
                         ("filter_f3db_mhz", measure.f3db(data["frequency"], data["vout"]) / 1e6)]
+            netlist = pathlib.Path(environment("SIGNOFF_NETLIST")).read_text()
+            folder = run_deck("ac.sp", workdir / "wells", temp, vdd, code, with_wells(netlist))
+            data = measure.read_wrdata(folder / f"poles_code{code}.txt", complex_vectors=("vout", "vmid"))
+            figures += [("wells_f3db_mhz", measure.f3db(data["frequency"], data["vmid"]) / 1e6),
+                        ("wells_filter_f3db_mhz", measure.f3db(data["frequency"], data["vout"]) / 1e6)]
         else:
             folder = run_deck(f"{args.kind}.sp", workdir / args.kind, temp, vdd, code)
             figures += post.KINDS[args.kind](str(folder))

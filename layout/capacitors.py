@@ -25,9 +25,9 @@ class Capacitor:
 
 
 CAPACITORS = {
-    "c1": Capacitor(side=13.62, fixed=11, bank=(1, 2, 4), rows=3, top="X", fixed_bottom="OUT", bank_bottom="C1"),
-    "c2": Capacitor(side=7.17, fixed=13, bank=(1, 2, 4), rows=2, top="OUT", fixed_bottom="VSS", bank_bottom="C2"),
-    "c3": Capacitor(side=4.97, fixed=8, bank=(1, 2, 4), rows=2, top="Y", fixed_bottom="VSS", bank_bottom="C3"),
+    "c1": Capacitor(side=13.32, fixed=11, bank=(1, 2, 4), rows=3, top="X", fixed_bottom="OUT", bank_bottom="C1"),
+    "c2": Capacitor(side=6.89, fixed=12, bank=(1, 2, 4), rows=2, top="OUT", fixed_bottom="VSS", bank_bottom="C2"),
+    "c3": Capacitor(side=4.97, fixed=7, bank=(1, 2, 4), rows=2, top="Y", fixed_bottom="VSS", bank_bottom="C3"),
 }
 
 METAL3, VIA3, METAL4, VIA4, METAL5 = (30, 0), (49, 0), (50, 0), (66, 0), (67, 0)

@@ -20,25 +20,25 @@ XMP2P YP VBP P2P VDD sg13_hv_pmos w=9u l=0.45u ng=2 m=15      ; unit: 10 uA
 
 * c1 bank, x to out; switches on the out side, because an on switch's channel
 * capacitance at x would detune the poles with the code, while at out it only adds to c2
-XC1P XP OUTP cap_cmim w=13.62u l=13.62u m=11                      ; 0.79 of nominal less parasitics
-XC1P0 XP C1P0 cap_cmim w=13.62u l=13.62u m=1             ; lsb 7.3% of nominal
-XC1P1 XP C1P1 cap_cmim w=13.62u l=13.62u m=2
-XC1P2 XP C1P2 cap_cmim w=13.62u l=13.62u m=4
+XC1P XP OUTP cap_cmim w=13.32u l=13.32u m=11                      ; 0.79 of nominal less parasitics
+XC1P0 XP C1P0 cap_cmim w=13.32u l=13.32u m=1             ; lsb 7.3% of nominal
+XC1P1 XP C1P1 cap_cmim w=13.32u l=13.32u m=2
+XC1P2 XP C1P2 cap_cmim w=13.32u l=13.32u m=4
 XS1P0 C1P0 TRIM0 OUTP VSS sg13_hv_nmos w=16u l=0.45u m=1     ; 300 ohm at 1.3 V of gate drive, 100 ps with the lsb
 XS1P1 C1P1 TRIM1 OUTP VSS sg13_hv_nmos w=16u l=0.45u m=2
 XS1P2 C1P2 TRIM2 OUTP VSS sg13_hv_nmos w=16u l=0.45u m=4
 
 * c2 bank, out to ground
-XC2P OUTP VSS cap_cmim w=7.17u l=7.17u m=13
-XC2P0 OUTP C2P0 cap_cmim w=7.17u l=7.17u m=1
-XC2P1 OUTP C2P1 cap_cmim w=7.17u l=7.17u m=2
-XC2P2 OUTP C2P2 cap_cmim w=7.17u l=7.17u m=4
+XC2P OUTP VSS cap_cmim w=6.89u l=6.89u m=12
+XC2P0 OUTP C2P0 cap_cmim w=6.89u l=6.89u m=1
+XC2P1 OUTP C2P1 cap_cmim w=6.89u l=6.89u m=2
+XC2P2 OUTP C2P2 cap_cmim w=6.89u l=6.89u m=4
 XS2P0 C2P0 TRIM0 VSS VSS sg13_hv_nmos w=6.3u l=0.45u m=1
 XS2P1 C2P1 TRIM1 VSS VSS sg13_hv_nmos w=6.3u l=0.45u m=2
 XS2P2 C2P2 TRIM2 VSS VSS sg13_hv_nmos w=6.3u l=0.45u m=4
 
 * c3 bank, y to ground
-XC3P YP VSS cap_cmim w=4.97u l=4.97u m=8
+XC3P YP VSS cap_cmim w=4.97u l=4.97u m=7
 XC3P0 YP C3P0 cap_cmim w=4.97u l=4.97u m=1
 XC3P1 YP C3P1 cap_cmim w=4.97u l=4.97u m=2
 XC3P2 YP C3P2 cap_cmim w=4.97u l=4.97u m=4
@@ -58,23 +58,23 @@ XMC1N XN VBNC N1N VSS sg13_hv_nmos w=4u l=0.45u m=6
 XRP2N VDD P2N VSS rppd w=1u l=77u m=15
 XMP2N YN VBP P2N VDD sg13_hv_pmos w=9u l=0.45u ng=2 m=15
 
-XC1N XN OUTN cap_cmim w=13.62u l=13.62u m=11
-XC1N0 XN C1N0 cap_cmim w=13.62u l=13.62u m=1
-XC1N1 XN C1N1 cap_cmim w=13.62u l=13.62u m=2
-XC1N2 XN C1N2 cap_cmim w=13.62u l=13.62u m=4
+XC1N XN OUTN cap_cmim w=13.32u l=13.32u m=11
+XC1N0 XN C1N0 cap_cmim w=13.32u l=13.32u m=1
+XC1N1 XN C1N1 cap_cmim w=13.32u l=13.32u m=2
+XC1N2 XN C1N2 cap_cmim w=13.32u l=13.32u m=4
 XS1N0 C1N0 TRIM0 OUTN VSS sg13_hv_nmos w=16u l=0.45u m=1
 XS1N1 C1N1 TRIM1 OUTN VSS sg13_hv_nmos w=16u l=0.45u m=2
 XS1N2 C1N2 TRIM2 OUTN VSS sg13_hv_nmos w=16u l=0.45u m=4
 
-XC2N OUTN VSS cap_cmim w=7.17u l=7.17u m=13
-XC2N0 OUTN C2N0 cap_cmim w=7.17u l=7.17u m=1
-XC2N1 OUTN C2N1 cap_cmim w=7.17u l=7.17u m=2
-XC2N2 OUTN C2N2 cap_cmim w=7.17u l=7.17u m=4
+XC2N OUTN VSS cap_cmim w=6.89u l=6.89u m=12
+XC2N0 OUTN C2N0 cap_cmim w=6.89u l=6.89u m=1
+XC2N1 OUTN C2N1 cap_cmim w=6.89u l=6.89u m=2
+XC2N2 OUTN C2N2 cap_cmim w=6.89u l=6.89u m=4
 XS2N0 C2N0 TRIM0 VSS VSS sg13_hv_nmos w=6.3u l=0.45u m=1
 XS2N1 C2N1 TRIM1 VSS VSS sg13_hv_nmos w=6.3u l=0.45u m=2
 XS2N2 C2N2 TRIM2 VSS VSS sg13_hv_nmos w=6.3u l=0.45u m=4
 
-XC3N YN VSS cap_cmim w=4.97u l=4.97u m=8
+XC3N YN VSS cap_cmim w=4.97u l=4.97u m=7
 XC3N0 YN C3N0 cap_cmim w=4.97u l=4.97u m=1
 XC3N1 YN C3N1 cap_cmim w=4.97u l=4.97u m=2
 XC3N2 YN C3N2 cap_cmim w=4.97u l=4.97u m=4

@@ -181,6 +181,20 @@ def test_drawn_nets_missing_a_net_or_a_device_fail():
         bench.shifted_margins({"m1": 0.1}, REFERENCE, REFERENCE, TERMINALS)
 
 
+def test_well_loads_go_inside_the_stage():
+    netlist = ".subckt jorf_stage3 OUTP OUTN VSS\nX0 a b\n.ends jorf_stage3\n.subckt other A\n.ends other\n"
+    text = bench.with_wells(netlist)
+    inside = text[text.index(".subckt jorf_stage3"):text.index(".ends jorf_stage3")]
+    assert "cwell_outp OUTP VSS 1.8e-14" in inside
+    assert "cwell_yn yn VSS 7.5e-15" in inside
+    assert "cwell" not in text[text.index(".ends jorf_stage3"):]
+
+
+def test_well_loads_need_the_stage():
+    with pytest.raises(ValueError, match="exactly once"):
+        bench.with_wells(".subckt other A\n.ends other\n")
+
+
 def test_stage3_terminals_cover_both_halves():
     assert len(bench.STAGE3_TERMINALS) == 10
     assert bench.STAGE3_TERMINALS["xstage3.xm1n"] == ("xn", "xdut.midn")
