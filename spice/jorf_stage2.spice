@@ -37,10 +37,11 @@ XS2P0 C2P0 TRIM0 VSS VSS sg13_hv_nmos w=10u l=0.45u m=1
 XS2P1 C2P1 TRIM1 VSS VSS sg13_hv_nmos w=10u l=0.45u m=2
 XS2P2 C2P2 TRIM2 VSS VSS sg13_hv_nmos w=10u l=0.45u m=4
 
-* estimated wire and n-well loads
-CWXP XP VSS 15f
-CWOP OUTP VSS 60f                                          ; m1 n-well 40f, wire 20f; the adc load is the testbench's
-CWYP YP VSS 30f                                            ; m3 n-well 20f, wire 10f
+* estimated wire and n-well loads, scaled from the extracted stage 3; each includes twice the
+* coupling to the other half, which the differential signal sees as a load to ground
+CWXP XP VSS 35f                                            ; devices 12f, c1 bottom plates 15f, halves 8f
+CWOP OUTP VSS 125f                                         ; m1 wells 18f, c2 array 48f, devices and channel 34f, halves 25f; the adc load is the testbench's
+CWYP YP VSS 55f                                            ; m3 well 20f, devices 22f, halves 13f
 
 * negative half
 XM1N XN INN OUTN OUTN sg13_hv_pmos w=43.6u l=0.45u ng=8
@@ -71,8 +72,8 @@ XS2N1 C2N1 TRIM1 VSS VSS sg13_hv_nmos w=10u l=0.45u m=2
 XS2N2 C2N2 TRIM2 VSS VSS sg13_hv_nmos w=10u l=0.45u m=4
 
 
-CWXN XN VSS 15f
-CWON OUTN VSS 60f
-CWYN YN VSS 30f
+CWXN XN VSS 35f
+CWON OUTN VSS 125f
+CWYN YN VSS 55f
 
 .ends jorf_stage2
