@@ -141,3 +141,30 @@ mismatch of the core pair across the 0.16 V on its resistor set it. The core bra
 four times wider at the same current density (40 uA, resistor 4 um wide), which halves the
 threshold mismatch and leaves the mirror copies unchanged. The core current spread fell to
 2.0 % and the corner's to 3.5 % (30 samples).
+
+Corner low and poles split on the first extraction
+--------------------------------------------------
+The first extraction of the drawn stage moved the corner at code 3 from 49.5 to 46.8 MHz at
+tt, and the pole fit put the stage-3 real pole near 95 MHz with the low-Q pair at 40 MHz. Node
+X carried 39 fF to ground against the 15 fF estimate. A load Cx at X raises the stage's
+second- and third-order coefficients by about Cx/C2 while the first-order one stays, so
+shrinking C1, which was tried first, restored the corner but left 0.34 dB of peaking. C2 was
+then cut from 13 to 12 fixed units, and C3 from 8 to 7 (its 4.97 um unit cannot shrink,
+because the array's tracks run under the units). Scaling C1 and C2 units to 13.32 and 6.89 um
+brought the corner to 49.3 MHz with 0.07 dB of peaking.
+
+TopMetal1 spines on X and Y
+---------------------------
+The C1 and C3 arrays first joined their top plates with TopMetal1 spines. Magic's extraction
+gives TopMetal1 sidewalls 162 aF/um, and X read 24.6 fF from the array alone, with 10.9 fF
+between XP and XN. The top-plate nets now come down on 0.3 um Metal4, and the quadrants of
+each array are 4 um apart, which took X to 22.1 fF and the coupling to 2.9 fF.
+
+Noise bench stopped on the extracted stage
+------------------------------------------
+The noise bench failed with "noise density is zero over the band" once stage 3 was
+extracted. The dummy devices of the drawn stage have every terminal on one net and make no
+noise, and the per-device integration treated an all-zero density as a broken record. A
+device whose density is zero everywhere now counts as a zero share, while a zero total still
+fails. The stage-3 trim switches lose their names in the extraction, so ``switch_noise_uvrms``
+covers stage 2's switches only.

@@ -97,3 +97,107 @@ in the project's terms. Results are from ``signoff run signoff/jorf.toml`` and
      - The noise budget and bench also cover the slow process with wcs resistors at 125 C.
      - Own row ``noise_slow_hot`` at slow_cold taken to 125 C, 3.0 and 3.6 V: 214 uVrms
        against 350 uVrms, above the 197 uVrms at fast_hot as the case predicted.
+
+Review of the first cut
+-----------------------
+The first cut was run again at crossings of process, passives, temperature and supply inside
+the specification's ranges. Results below are from ``signoff run signoff/jorf.toml`` with the
+extracted stage 3 and the other blocks as schematics, and from ``make crossings`` (see
+doc/crossings.rst), unless stated otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 9 27 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - F1
+     - Where a MOS corner crosses the opposite passive corner, hot, the headroom row read
+       -37 mV (stage-3 IB1 cascode at ss with bcs passives, 3.0 V) and 19 mV (stage-3 M1 at
+       ff with wcs passives, 3.6 V), and hd3 read -52.8 dBc at the second point.
+     - costs hd3 margin, own row missed
+     - Sink degeneration halved with the VBNC generator resistor lowered with it. VCMI from a
+       divider between two replica stacks (VDD - 3 V1 and VDD - V1 - V3) that no other
+       current loads, tapped at 0.55.
+     - ``make crossings``: least headroom 62 mV over ten crossings, hd3 at worst -57.6 dBc.
+       The two worst points are the corners slow_bcs_hot and fast_wcs_hot of
+       signoff/jorf.toml, where every row runs in CI: headroom 62.2 mV and hd3 -57.6 dBc at
+       fast_wcs_hot, 125 C, 3.6 V.
+   * - F2
+     - Q of the high-Q pair rose from 1.62 at code 3 to 1.77 at code 0, and the overshoot
+       reached 17.2 % at a fast crossing against 18 %.
+     - stability margin
+     - Stage-2 C2 bank spans a wider ratio than its C1 bank, so C2/C1 falls toward code 0.
+     - Own row ``pole_q``: 2.1 % (low-Q pair, tt). Own row ``overshoot_margin`` (at most
+       16.5 %, codes 0 and 7, every corner): 15.3 % at slow_bcs_hot. Over the crossings the
+       overshoot is at most 15.2 %.
+   * - F3
+     - Full-scale tones above a few MHz compress the filter, because the follower bias
+       current falls short of the peak capacitor current.
+     - no row fails, datasheet
+     - The datasheet is to give the largest input against frequency, and the model is to
+       carry the bias-current limit.
+     - ``make sweeps`` recorded in doc/sweeps.csv (first cut). Open with the model.
+   * - F4
+     - The stop band flattens near -55 dB above 300 MHz as M1's gate-source capacitance
+       carries the input forward.
+     - no row fails, datasheet
+     - The datasheet is to state the floor and the notch frequency.
+     - The ac bench runs to 1 GHz. Open with the datasheet.
+   * - F5
+     - VCMI and the output common mode move with process and supply, and no run shows how far
+       a mixer's common-mode loop may miss VCMI.
+     - no row fails, integration
+     - The datasheet is to give both levels and the input common-mode range around VCMI.
+     - Bench offset prints VCMI and the output common mode at every run. Open with the
+       datasheet.
+
+Review of the layout and model plan
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 9 27 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - G1
+     - The step and headroom benches read stage-3 devices by name, which an extracted
+       netlist renumbers.
+     - blocks function, stability and headroom
+     - The headroom bench is a command bench: vdss and VDS come from a schematic run, and the
+       VDS of each stage-3 device is moved by the difference of its nets between the
+       extracted and the schematic run (``drawn_shift_mv``, 0 mV at DC). Stage-3 gm ro comes
+       from that schematic run. The step bench reads stage 2 only.
+     - Every bench of signoff/jorf.toml ran with the extracted stage at every corner in
+       ``signoff run signoff/jorf.toml``.
+   * - G2
+     - The third-order stage's own corner is 0.70 of the filter's, not the ideal 0.639.
+     - blocks the stage's row
+     - Row ``stage3_corner`` centred on 35.0 MHz with the specification's 10 %.
+     - ``signoff run signoff/jorf_stage3.toml``: met at every corner on the extracted stage.
+   * - G3
+     - A model without the followers' floating gate capacitance misses the corner by 5 to 9 %.
+     - blocks model_corner
+     - The model is to carry Cgs + Cgb and Cgd of every follower.
+     - Open with the model.
+   * - G4
+     - The netlist wrote C1 with its top plate on the output, and Metal5 bottom plates on X
+       would add about 35 fF there.
+     - blocks LVS and the X budget
+     - C1 written ``XC1P XP OUTP`` with its fixed part as 11 whole units, and the code
+       recentred on the extracted stage.
+     - LVS of jorf_stage3 matches. Extracted X load to ground 38.9 fF a half against the
+       15 fF estimate, 22 fF of it from the C1 array; the corner at code 3 is 49.3 MHz at tt
+       after the units were resized (doc/layout.rst).
+   * - G5
+     - The model's 1 % THD level has no physical cause below 3 Vpp without a triode limit.
+     - stretch row and datasheet
+     - The model is to carry a smooth triode limit from VDS - vdss.
+     - Open with the model.

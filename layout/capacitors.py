@@ -1,13 +1,13 @@
 """Capacitor arrays of jorf_stage3: C1, C2 and C3, each with its P and N units in one common-centroid array."""
 import argparse
 import math
-import os
 import pathlib
-import subprocess
 import sys
 from dataclasses import dataclass
 
 import gdstk
+
+import devices
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PCELLS = ROOT / "build/gds/pcells"
@@ -55,12 +55,7 @@ _units = {}
 def unit_cell(side):
     if side not in _units:
         name = f"cmim_{side:.2f}".replace(".", "p")
-        path = PCELLS / f"{name}.gds"
-        if not path.exists():
-            python = os.environ.get("PYTHON_EXE", "python3")
-            variant = f"{name}:cmim:w={side}u,l={side}u"
-            subprocess.run([python, str(ROOT / "layout/pcells.py"), "--out", str(PCELLS), variant], check=True)
-        _units[side] = gdstk.read_gds(str(path)).top_level()[0]
+        _units[side] = devices.make_pcells({name: ("cmim", {"w": side, "l": side})}, PCELLS)[name]
     return _units[side]
 
 

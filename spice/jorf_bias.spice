@@ -1,15 +1,15 @@
 .subckt jorf_bias VPB VDD VSS
 
 * unit branch
-XMP1 VPB VPB VDD VDD sg13_hv_pmos w=29u l=0.45u ng=8 ; follower length, 1.38 uA/um at 10 uA
+XMP1 VPB VPB VDD VDD sg13_hv_pmos w=29u l=0.45u ng=8 ; follower length and density, four units wide for matching
 XMP1C cascode cascode VPB VPB sg13_hv_pmos w=29u l=0.45u ng=8 ; same as XMP2C and the mirror copy cascodes
 XMN1C cascode vnc drain1 VSS sg13_hv_nmos w=320u l=0.45u ng=64 ; sink unit cascode, gives XMN1 the VDS of XMN2
 XMN1 drain1 vn tail1 VSS sg13_hv_nmos w=240u l=1u ng=48 ; sink unit device
 XRN1 tail1 VSS VSS rppd w=4u l=95u ; sink unit degeneration
 
 * degenerated branch
-XR VDD source VSS rppd w=4u l=63u ; 10 uA at tt, gm of XMP1 is 1.47/R
-XMP2 drain2 VPB source source sg13_hv_pmos w=232u l=0.45u ng=64 ; eight units in their own n-well
+XR VDD source VSS rppd w=4u l=63u ; 40 uA at tt, gm of XMP1 is 1.47/R
+XMP2 drain2 VPB source source sg13_hv_pmos w=232u l=0.45u ng=64 ; eight times XMP1 in its own n-well
 XMP2C vnc cascode drain2 drain2 sg13_hv_pmos w=29u l=0.45u ng=8 ; as XMP1C at the same current, holds drain2 at VPB
 XMN2C vnc vnc vn VSS sg13_hv_nmos w=320u l=0.45u ng=64 ; sink unit cascode as a diode
 XMN2 vn vn tail2 VSS sg13_hv_nmos w=240u l=1u ng=48 ; sink unit device as a diode

@@ -12,7 +12,7 @@ XRZN stacktail VSS VSS rppd w=0.5u l=91u ; twice XRG
 * zero-current state of its own.
 XMG VBNC VPB VDD VDD sg13_hv_pmos w=7.25u l=0.45u ng=2 ; core unit
 XMGN VBNC VBNC gentail VSS sg13_hv_nmos w=0.8u l=0.45u ng=1 ; a fifth of XMNC, the extra VGS sets the VDS of XMN
-XRG gentail VSS VSS rppd w=1u l=91u ; tracks XRN, sized with XMGN for 60 mV margins at 0.9 V
+XRG gentail VSS VSS rppd w=1u l=91u ; the sink unit's resistor plus 16k, so the cascodes hold the units' VDS
 
 * N reference
 XMCOPY copy VPB VDD VDD sg13_hv_pmos w=7.25u l=0.45u ng=2 ; core unit

@@ -10,7 +10,7 @@ XM3P VSS XP YP YP sg13_hv_pmos w=109u l=0.45u ng=20        ; gm/ID 9 at 150 uA: 
 
 * ib1 sink, six units
 XMN1P N1P VBN S1P VSS sg13_hv_nmos w=4u l=1u m=6              ; unit: 10 uA, gm/ID 8
-XRN1P S1P VSS VSS rppd w=1u l=29u m=6                    ; unit: 15k, noise gm 36 uS a unit
+XRN1P S1P VSS VSS rppd w=1u l=29u m=6                    ; unit: 7.5k, noise gm 50 uS a unit
 XMC1P XP VBNC N1P VSS sg13_hv_nmos w=4u l=0.45u m=6           ; unit cascode, small drain at x
 
 * ib2 source, fifteen units; degenerated, not cascoded, because y is a follower output
@@ -20,8 +20,8 @@ XMP2P YP VBP P2P VDD sg13_hv_pmos w=9u l=0.45u ng=2 m=15      ; unit: 10 uA
 
 * c1 bank, out to x; switches on the x side, the only one with gate drive at the
 * top of the window, and kept small because their channel capacitance loads x
-XC1P OUTP XP cap_cmim w=23.91u l=23.91u                      ; 0.79 of nominal less parasitics
-XC1P0 OUTP C1P0 cap_cmim w=6.13u l=6.13u m=1             ; lsb 7.3% of nominal
+XC1P OUTP XP cap_cmim w=23.91u l=23.91u                      ; with its bank, spans 1.46 over the codes
+XC1P0 OUTP C1P0 cap_cmim w=6.13u l=6.13u m=1             ; lsb narrower than c2's, so c2/c1 and q fall toward code 0
 XC1P1 OUTP C1P1 cap_cmim w=6.13u l=6.13u m=2
 XC1P2 OUTP C1P2 cap_cmim w=6.13u l=6.13u m=4
 XS1P0 C1P0 TRIM0 XP VSS sg13_hv_nmos w=1.5u l=0.45u m=1     ; 2.6k at 1.3 V of gate drive, 200 ps with the lsb
@@ -29,7 +29,7 @@ XS1P1 C1P1 TRIM1 XP VSS sg13_hv_nmos w=1.5u l=0.45u m=2
 XS1P2 C1P2 TRIM2 XP VSS sg13_hv_nmos w=1.5u l=0.45u m=4
 
 * c2 bank, out to ground
-XC2P OUTP VSS cap_cmim w=16.66u l=16.66u
+XC2P OUTP VSS cap_cmim w=16.66u l=16.66u                     ; with its bank and the adc load, spans 1.87 over the codes
 XC2P0 OUTP C2P0 cap_cmim w=11.21u l=11.21u m=1
 XC2P1 OUTP C2P1 cap_cmim w=11.21u l=11.21u m=2
 XC2P2 OUTP C2P2 cap_cmim w=11.21u l=11.21u m=4

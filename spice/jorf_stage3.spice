@@ -10,7 +10,7 @@ XM3P VSS XP YP YP sg13_hv_pmos w=13u l=0.45u ng=4          ; gm/ID 3.5 at 150 uA
 
 * ib1 sink, six units
 XMN1P N1P VBN S1P VSS sg13_hv_nmos w=4u l=1u m=6              ; unit: 10 uA, gm/ID 8
-XRN1P S1P VSS VSS rppd w=1u l=29u m=6                    ; unit: 15k, noise gm 36 uS a unit
+XRN1P S1P VSS VSS rppd w=1u l=29u m=6                    ; unit: 7.5k, keeps the cascode out of triode at ss, bcs, 125 C
 XMC1P XP VBNC N1P VSS sg13_hv_nmos w=4u l=0.45u m=6           ; unit cascode, small drain at x
 
 * ib2 source, fifteen units; degenerated, not cascoded, because y is a follower output
@@ -20,8 +20,8 @@ XMP2P YP VBP P2P VDD sg13_hv_pmos w=9u l=0.45u ng=2 m=15      ; unit: 10 uA
 
 * c1 bank, x to out; switches on the out side, because an on switch's channel
 * capacitance at x would detune the poles with the code, while at out it only adds to c2
-XC1P XP OUTP cap_cmim w=13.32u l=13.32u m=11                      ; 0.79 of nominal less parasitics
-XC1P0 XP C1P0 cap_cmim w=13.32u l=13.32u m=1             ; lsb 7.3% of nominal
+XC1P XP OUTP cap_cmim w=13.32u l=13.32u m=11                      ; top plate on x; whole units, sized with the extracted x load
+XC1P0 XP C1P0 cap_cmim w=13.32u l=13.32u m=1             ; lsb, the array's unit
 XC1P1 XP C1P1 cap_cmim w=13.32u l=13.32u m=2
 XC1P2 XP C1P2 cap_cmim w=13.32u l=13.32u m=4
 XS1P0 C1P0 TRIM0 OUTP VSS sg13_hv_nmos w=16u l=0.45u m=1     ; 300 ohm at 1.3 V of gate drive, 100 ps with the lsb
@@ -29,7 +29,7 @@ XS1P1 C1P1 TRIM1 OUTP VSS sg13_hv_nmos w=16u l=0.45u m=2
 XS1P2 C1P2 TRIM2 OUTP VSS sg13_hv_nmos w=16u l=0.45u m=4
 
 * c2 bank, out to ground
-XC2P OUTP VSS cap_cmim w=6.89u l=6.89u m=12
+XC2P OUTP VSS cap_cmim w=6.89u l=6.89u m=12                        ; shrunk for the extracted output and x loads
 XC2P0 OUTP C2P0 cap_cmim w=6.89u l=6.89u m=1
 XC2P1 OUTP C2P1 cap_cmim w=6.89u l=6.89u m=2
 XC2P2 OUTP C2P2 cap_cmim w=6.89u l=6.89u m=4
@@ -38,7 +38,7 @@ XS2P1 C2P1 TRIM1 VSS VSS sg13_hv_nmos w=6.3u l=0.45u m=2
 XS2P2 C2P2 TRIM2 VSS VSS sg13_hv_nmos w=6.3u l=0.45u m=4
 
 * c3 bank, y to ground
-XC3P YP VSS cap_cmim w=4.97u l=4.97u m=7
+XC3P YP VSS cap_cmim w=4.97u l=4.97u m=7                           ; one unit less for the extracted y load
 XC3P0 YP C3P0 cap_cmim w=4.97u l=4.97u m=1
 XC3P1 YP C3P1 cap_cmim w=4.97u l=4.97u m=2
 XC3P2 YP C3P2 cap_cmim w=4.97u l=4.97u m=4
