@@ -25,15 +25,14 @@ echo "core_ua = $&core_ua"
 
 * saturation margin of every device in the signal path and its current sources
 echo "* vds - vdss, V" > headroom.par
-foreach stage xstage3 xstage2
-  foreach device xm1p xm1n xm2p xm2n xmp2p xmp2n
-    let margin = @n.xdut.{$stage}.{$device}.nsg13_hv_pmos[vds] - @n.xdut.{$stage}.{$device}.nsg13_hv_pmos[vdss]
-    echo "{$stage}.{$device} = $&margin" >> headroom.par
-  end
-  foreach device xmn1p xmn1n xmc1p xmc1n
-    let margin = @n.xdut.{$stage}.{$device}.nsg13_hv_nmos[vds] - @n.xdut.{$stage}.{$device}.nsg13_hv_nmos[vdss]
-    echo "{$stage}.{$device} = $&margin" >> headroom.par
-  end
+* stage 2 has its current sources as unit instances, of which the first of each stands for all
+foreach device xstage3.xm1p xstage3.xm1n xstage3.xm2p xstage3.xm2n xstage3.xmp2p xstage3.xmp2n xstage2.xm1p xstage2.xm1n xstage2.xm2p xstage2.xm2n xstage2.xib2p01.xmp xstage2.xib2n01.xmp
+  let margin = @n.xdut.{$device}.nsg13_hv_pmos[vds] - @n.xdut.{$device}.nsg13_hv_pmos[vdss]
+  echo "{$device} = $&margin" >> headroom.par
+end
+foreach device xstage3.xmn1p xstage3.xmn1n xstage3.xmc1p xstage3.xmc1n xstage2.xib1p1.xmn xstage2.xib1n1.xmn xstage2.xib1p1.xmc xstage2.xib1n1.xmc
+  let margin = @n.xdut.{$device}.nsg13_hv_nmos[vds] - @n.xdut.{$device}.nsg13_hv_nmos[vdss]
+  echo "{$device} = $&margin" >> headroom.par
 end
 
 * follower gm ro of stage 3, which the step bench cannot read on a drawn stage

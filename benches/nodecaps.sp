@@ -28,10 +28,10 @@ foreach stage xstage2
   let gate2 = @n.xdut.{$stage}.xm2p.nsg13_hv_pmos[cgg]
   let gate3 = @n.xdut.{$stage}.xm3p.nsg13_hv_pmos[cgg] - @n.xdut.{$stage}.xm3p.nsg13_hv_pmos[cgs]
   let well3 = @n.xdut.{$stage}.xm3p.nsg13_hv_pmos[cjd]
-  let source2 = @n.xdut.{$stage}.xmp2p.nsg13_hv_pmos[cjd] + @n.xdut.{$stage}.xmp2p.nsg13_hv_pmos[cgdol] + @n.xdut.{$stage}.xmp2p.nsg13_hv_pmos[cdd]
+  let source2 = 15 * (@n.xdut.{$stage}.xib2p01.xmp.nsg13_hv_pmos[cjd] + @n.xdut.{$stage}.xib2p01.xmp.nsg13_hv_pmos[cgdol] + @n.xdut.{$stage}.xib2p01.xmp.nsg13_hv_pmos[cdd])
   let drain1 = @n.xdut.{$stage}.xm1p.nsg13_hv_pmos[cjd] + @n.xdut.{$stage}.xm1p.nsg13_hv_pmos[cgdol]
   let drain2 = @n.xdut.{$stage}.xm2p.nsg13_hv_pmos[cjd] + @n.xdut.{$stage}.xm2p.nsg13_hv_pmos[cgdol]
-  let sink1 = @n.xdut.{$stage}.xmc1p.nsg13_hv_nmos[cjd] + @n.xdut.{$stage}.xmc1p.nsg13_hv_nmos[cgdol] + @n.xdut.{$stage}.xmc1p.nsg13_hv_nmos[cdd]
+  let sink1 = 6 * (@n.xdut.{$stage}.xib1p1.xmc.nsg13_hv_nmos[cjd] + @n.xdut.{$stage}.xib1p1.xmc.nsg13_hv_nmos[cgdol] + @n.xdut.{$stage}.xib1p1.xmc.nsg13_hv_nmos[cdd])
   let cy_ff = (gate2 + gate3 + well3 + source2 + @c.xdut.{$stage}.cwyp[capacitance]) * 1e15
   let cx_ff = (drain1 + sink1 + gate3 + @c.xdut.{$stage}.cwxp[capacitance]) * 1e15
   let cout_ff = (drain2 + @c.xdut.{$stage}.cwop[capacitance]) * 1e15
