@@ -45,7 +45,7 @@ sweeps: setup
 	$(PYTHON) scripts/sweep_table.py build/sweep_slow_cold.log build/sweep_fast_cold.log > doc/sweeps.csv
 
 # shortest benches at the crossings of process, passives, temperature and supply, too long
-# for CI; the figures go to doc/crossings.csv
+# for CI; the figures go to doc/crossings.csv, misses included (signoff sim exits 1 on a miss)
 CROSSINGS := crossings/jorf_crossings.toml
 CROSSING_CORNERS := ss_bcs ff_wcs tt_wcs tt_bcs sf_wcs sf_bcs fs_wcs fs_bcs ss_typ ff_typ
 CROSSING_BENCHES := headroom step hd3 startup trim
@@ -55,7 +55,9 @@ crossings: setup
 	for corner in $(CROSSING_CORNERS); do \
 	  for bench in $(CROSSING_BENCHES); do \
 	    case $$bench in step) at="$(ENDS)" ;; *) at="" ;; esac; \
-	    signoff sim $(CROSSINGS) $$bench --corner $$corner $$at > build/crossings/$$bench.$$corner.log || exit 1; \
+	    rm -f build/signoff/jorf_crossings.sim.$$bench/spec/values.csv; \
+	    signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 $$at > build/crossings/$$bench.$$corner.log; \
+	    echo "exit status $$?" >> build/crossings/$$bench.$$corner.log; \
 	    cp build/signoff/jorf_crossings.sim.$$bench/spec/values.csv build/crossings/$$bench.$$corner.csv || exit 1; \
 	  done; \
 	done

@@ -168,3 +168,15 @@ noise, and the per-device integration treated an all-zero density as a broken re
 device whose density is zero everywhere now counts as a zero share, while a zero total still
 fails. The stage-3 trim switches lose their names in the extraction, so ``switch_noise_uvrms``
 covers stage 2's switches only.
+
+Overshoot margin lost with the extracted wire loads
+---------------------------------------------------
+Raising stage 2's wire and well estimates to the extracted stage 3's figures took the step
+overshoot at the ss_bcs crossing, -40 C, 3.0 V, code 7, to 16.7 %, past the 16.5 % of the own
+row ``overshoot_margin``. Adding back the eighth C3 unit made it worse (16.6 %), and so did
+shrinking the stage-3 C1 and C2 units to raise the corner (16.8 %): the overshoot grows as
+stage 3's poles move up against stage 2's. Stage 2 was instead made faster against stage 3
+and its Q lowered. Its C1 and C2 are scaled to 0.94 of their size, the fixed part of C2
+taking the share of the 1 pF ADC load, which does not scale, and its C2/C1 ratio is 6 % lower.
+The high-Q pair reads Q 1.57 at tt, the overshoot at that crossing is 14.2 %, and the corner
+at code 3 is 48.9 MHz with 0.03 dB of peaking.
