@@ -35,12 +35,14 @@ Runs
 step (stability and gain of the whole filter at codes 0 and 7), hd3 (linearity),
 startup (jorf_bias and jorf_mirror) and trim (corner, peaking and rejection after trim) with
 ``signoff sim`` on ``crossings/jorf_crossings.toml``, which adds the ten corners to the
-sign-off configuration. It takes 13 minutes on 8 cores and writes every row's value at every
-point to doc/crossings.csv. The table below gives the extremes of that file.
+sign-off configuration, without mismatch samples. Stage 3 is the extracted layout and the
+other blocks are schematics. The run writes every row's value at every point to
+doc/crossings.csv, misses included, and took 53 minutes on 8 cores beside a CI run. The table
+below gives the extremes of that file.
 
 Results
 -------
-From ``make crossings`` on the schematic netlists, after the repairs below.
+From ``make crossings`` with the extracted stage 3, after the repairs below.
 
 .. list-table::
    :header-rows: 1
@@ -59,24 +61,28 @@ From ``make crossings`` on the schematic netlists, after the repairs below.
      - ff_wcs, 125 C, 3.6 V
    * - stability (overshoot, codes 0 and 7)
      - at most 18 %
-     - 15.2 %
-     - ss_bcs, 125 C, 3.0 V
+     - 14.2 %
+     - fs_bcs, -40 C, 3.0 V
+   * - overshoot_margin
+     - at most 16.5 %
+     - 14.2 %
+     - fs_bcs, -40 C, 3.0 V
    * - function (settled gain)
      - -1 to 0.5 dB
-     - -0.18 dB
-     - ff_typ, 125 C, 3.6 V
+     - -0.18 to -0.11 dB
+     - ff_typ, 125 C, 3.6 V and fs_wcs, -40 C, 3.0 V
    * - corner_trimmed
      - 45 to 55 MHz
-     - 47.9 to 51.1 MHz
-     - ss_typ, 125 C, 3.0 V and tt_bcs, -40 C, 3.6 V
+     - 47.3 to 51.5 MHz
+     - fs_wcs, 125 C, 3.0 V and ss_typ, -40 C, 3.6 V
    * - peaking
      - at most 1 dB
-     - 0.16 dB
+     - 0.15 dB
      - fs_bcs, -40 C, 3.0 V
    * - rejection_200mhz
      - at least 45 dB
-     - 55.1 dB
-     - ff_wcs, -40 C, 3.6 V
+     - 59.2 dB
+     - ss_typ, 125 C, 3.6 V
    * - startup, startup_supply_temp
      - at most 5 us
      - 0.07 us
@@ -90,8 +96,9 @@ Every block worked at every crossing, and every row held.
 
 Misses and repairs
 ------------------
-The first run of the crossings, on the design before the repairs, missed the headroom row at
-five points. The table keeps them with the repair that closed each.
+The first run of the headroom bench at the crossings, on the first cut's schematics
+(``signoff sim crossings/jorf_crossings.toml headroom``), missed the headroom row at five
+points. The table keeps them with the repair that closed each.
 
 .. list-table::
    :header-rows: 1

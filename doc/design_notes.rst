@@ -52,7 +52,7 @@ add excess phase that does not scale with the code. In this cell Q goes as the s
 C2 over C1, so the first correction, which lowered C1, raised Q and the overshoot
 (18.96 %). Raising stage-2 C1 by 10 % and lowering C2 by the same factor
 (``C1_SCALE_STAGE2``) centred the pair at Q = 1.62 at code 3, and the overshoot at fast_hot
-fell to 17.0 %. The change of Q over the codes remains (see ``pole_q`` in signoff/pending).
+fell to 17.0 %. The change of Q over the codes remained, and was fixed later (below).
 
 A dc sweep cannot show a dead start-up path
 -------------------------------------------
@@ -98,7 +98,7 @@ that no one node carries it:
    * - 50 fF more at the stage-1 output
      - 8.9 %
 
-None of these went in. The row stays open in signoff/pending.
+None of these went in. The bank weighting below closed the row.
 
 IB1 cascode in triode at slow MOS with bcs resistors, hot
 ---------------------------------------------------------

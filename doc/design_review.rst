@@ -42,9 +42,9 @@ in the project's terms. Results are from ``signoff run signoff/jorf.toml`` and
      - Banks weighted on the total node capacitance with the 1 pF ADC load and parasitics
        counted, and stage-2 C1 over C2 set on the schematic so that the high-Q pair reads
        1.62 at code 3.
-     - Bench poles (own row ``pole_q``, at most 5 % change of Q over the codes): 9.2 %, open.
-       The high-Q pair runs from Q 1.77 at code 0 to 1.53 at code 7, the low-Q pair from
-       0.68 to 0.65. Row stability: 17.0 % at fast_hot (code 0), 14.5 % at tt.
+     - Bench poles (own row ``pole_q``, at most 5 % change of Q over the codes): 9.2 % on the
+       first cut, with the high-Q pair from Q 1.77 at code 0 to 1.53 at code 7. After the fix
+       of F2 below it reads 2.0 %, and row stability 14.1 % at worst (slow_bcs_hot).
    * - R4
      - The start-up bench as first written could not pass, and a core lifted by leakage
        could pass it.
@@ -131,9 +131,9 @@ doc/crossings.rst), unless stated otherwise.
        reached 17.2 % at a fast crossing against 18 %.
      - stability margin
      - Stage-2 C2 bank spans a wider ratio than its C1 bank, so C2/C1 falls toward code 0.
-     - Own row ``pole_q``: 2.1 % (low-Q pair, tt). Own row ``overshoot_margin`` (at most
-       16.5 %, codes 0 and 7, every corner): 15.3 % at slow_bcs_hot. Over the crossings the
-       overshoot is at most 15.2 %.
+     - Own row ``pole_q``: 2.0 % (low-Q pair, tt). Own row ``overshoot_margin`` (at most
+       16.5 %, codes 0 and 7, every corner): 14.1 % at slow_bcs_hot. Over the crossings the
+       overshoot is at most 14.2 % (fs_bcs, -40 C, 3.0 V).
    * - F3
      - Full-scale tones above a few MHz compress the filter, because the follower bias
        current falls short of the peak capacitor current.
@@ -194,7 +194,7 @@ Review of the layout and model plan
      - C1 written ``XC1P XP OUTP`` with its fixed part as 11 whole units, and the code
        recentred on the extracted stage.
      - LVS of jorf_stage3 matches. Extracted X load to ground 38.9 fF a half against the
-       15 fF estimate, 22 fF of it from the C1 array; the corner at code 3 is 49.3 MHz at tt
+       15 fF estimate, 22 fF of it from the C1 array; the corner at code 3 is 48.9 MHz at tt
        after the units were resized (doc/layout.rst).
    * - G5
      - The model's 1 % THD level has no physical cause below 3 Vpp without a triode limit.

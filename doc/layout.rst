@@ -138,8 +138,9 @@ in signoff/pending.
 The load at X raises the second- and third-order coefficients of the stage by about Cx/C2,
 which lowered the corner and split the real pole from the low-Q pair. Stage 3's C2 and C1
 units were therefore shrunk and one C3 unit removed, which brought the corner at code 3 back
-to 49.3 MHz with 0.07 dB of peaking. Stage 2's estimates were raised from the same figures to
-35, 55 and 125 fF at X, Y and the output.
+to 49.3 MHz. Stage 2's estimates were then raised from the same figures to 35, 55 and 125 fF
+at X, Y and the output, and stage 2 was rebalanced for the overshoot margin. The corner at
+code 3 is now 48.9 MHz with 0.03 dB of peaking at tt (``.ci/run`` in a clean clone).
 
 Sign-off
 --------

@@ -28,88 +28,115 @@ code, and code 3 is nominal.
 
 ## Blocks
 
-| Cell | Contents | Ports |
-|---|---|---|
-| jorf | top level, wires only | VDD VSS INP INN OUTP OUTN VCMI TRIM0 TRIM1 TRIM2 |
-| jorf_stage3 | both halves of the third-order cell, C1, C2 and C3 banks | INP INN OUTP OUTN TRIM0 TRIM1 TRIM2 VBN VBNC VBP VDD VSS |
-| jorf_stage2 | the second-order cell, C1 and C2 banks | as jorf_stage3 |
-| jorf_bias | constant-gm beta multiplier on rppd, static start-up | VPB VDD VSS |
-| jorf_mirror | cascode mirrors for the current-source gates | VPB VBN VBNC VBP VBPC VDD VSS |
-| jorf_vcm | replica stack for the input common mode | VBP VBPC VCMI VDD VSS |
+| Cell | Contents | Ports | View in the benches |
+|---|---|---|---|
+| jorf | top level, wires only | VDD VSS INP INN OUTP OUTN VCMI TRIM0 TRIM1 TRIM2 | netlist |
+| jorf_stage3 | both halves of the third-order cell, C1, C2 and C3 banks | INP INN OUTP OUTN TRIM0 TRIM1 TRIM2 VBN VBNC VBP VDD VSS | drawn (layout/jorf_stage3.py), extracted |
+| jorf_stage2 | the second-order cell, C1 and C2 banks | as jorf_stage3 | schematic with wire estimates |
+| jorf_bias | constant-gm beta multiplier on rppd, static start-up | VPB VDD VSS | schematic |
+| jorf_mirror | cascode mirrors for the current-source gates | VPB VBN VBNC VBP VBPC VDD VSS | schematic |
+| jorf_vcm | replica stacks for the input common mode | VBP VBPC VCMI VDD VSS | schematic |
 
 The followers run at gm/ID 9 and 60 uA (L = 0.45 um, gm 0.54 mS at tt). IB1 is a cascoded,
 degenerated NMOS sink and IB2 a degenerated PMOS source, both built of 10 uA units mirrored
-from the bias core. IB2 has no cascode because node Y leaves it too little voltage at fast and
-hot corners, so the stages take no VBPC. The trim switches are sg13_hv NMOS devices driven
-from TRIM0..2 at VSS or VDD. VCMI sits at the centre of the common-mode window,
-VDD - 2 V1 - V3/2, and is the reference for the mixer's common-mode loop.
+from the bias core, whose branches carry 40 uA. IB2 has no cascode because node Y leaves it too
+little voltage at fast and hot corners, so the stages take no VBPC. The trim switches are
+sg13_hv NMOS devices driven from TRIM0..2 at VSS or VDD. VCMI sits at the centre of the
+common-mode window, VDD - 2 V1 - V3/2, as the tap of a divider between two replica stacks, and
+is the reference for the mixer's common-mode loop.
 
 The netlists give every MOS device its finger count, from which the kit's model computes
-junction areas and perimeters. Wire and n-well loads that a layout will add are estimated as
-capacitors at each stage node (CW lines) until the layout is extracted.
+junction areas and perimeters. The third-order stage is drawn from the kit's PCells by a gdstk
+script and extracted by signoff (capacitance only), and that netlist replaces its schematic in
+every bench. doc/layout.rst gives the floorplan, the matching and the extracted node loads.
+Stage 2 carries wire and n-well estimates (CW lines) scaled from the extracted stage 3. Its pair
+sits a little below the prototype's Q, at 1.57 at tt, which keeps the step overshoot 1.5
+points inside its limit with the drawn parasitics.
 
 ## Results
 
-From `signoff run signoff/jorf.toml`, schematic netlists, at tt (3.3 V, 27 C), slow_cold (ss,
-3.0 V, -40 C, wcs) and fast_hot (ff, 3.6 V, 125 C, bcs). Rows with supply and temperature
-ends run at -40 and 125 C on 3.0 and 3.6 V at each corner. Nothing has been drawn or
-extracted yet.
+The extracted columns come from `signoff run signoff/jorf.toml` in a clean clone under
+`.ci/run`, with jorf_stage3 as extracted from its layout and the other four blocks as
+schematics. It runs at tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs), fast_hot (ff,
+3.6 V, 125 C, bcs) and two crossings kept from `make crossings`: slow_bcs_hot (ss, bcs, 3.0 V,
+125 C) and fast_wcs_hot (ff, wcs, 3.6 V, 125 C). Rows with supply and temperature ends run at
+-40 and 125 C on 3.0 and 3.6 V at each corner. The first-cut column is the worst figure of the
+first cut's sign-off run on the schematics at its three corners, before the changes in
+doc/design_notes.rst.
 
-| Row | Limit | tt, schematic | Worst, schematic | Where |
-|---|---|---|---|---|
-| corner_trimmed | 45 to 55 MHz | 48.65 to 50.22 MHz | 52.31 MHz | slow_cold, -40 C, 3.6 V |
-| peaking | at most 1 dB | 0.063 dB | 0.152 dB | fast_hot, -40 C, 3.0 V |
-| rejection_200mhz | at least 45 dB | 56.3 dB | 54.9 dB | slow_cold, -40 C, 3.6 V |
-| hd3 | at most -50 dBc | -58.9 dBc | -55.3 dBc | fast_hot, 125 C, 3.6 V |
-| noise | at most 350 uVrms | 177 uVrms | 197 uVrms | fast_hot |
-| power | at most 5.5 mW | 3.14 mW | | tt only |
-| function_typical | 45 to 55 MHz | 49.94 MHz | | tt only, code 3 |
-| function | -1 to 0.5 dB | -0.13 dB | -0.20 dB | fast_hot |
-| stability | at most 18 % | 14.5 % | 17.0 % | fast_hot, code 0 |
-| startup | at most 5 us | 0.09 us | 0.17 us | slow_cold |
-| peaking_mismatch | at most 1 dB | 0.047 dB | | tt, 10 samples |
-| model_corner | at most 3 % | open | | the model is not built |
-| dynamic_range (stretch) | at least 66 dB | open | | the model is not built |
+| Row | Limit | First cut, schematic, worst | tt, extracted stage 3 | Worst, extracted stage 3 | Where |
+|---|---|---|---|---|---|
+| corner_trimmed | 45 to 55 MHz | 52.31 MHz | 47.79 to 49.14 MHz | 47.13 MHz | slow_cold, 125 C, 3.0 V |
+| peaking | at most 1 dB | 0.152 dB | 0.034 dB | 0.131 dB | slow_bcs_hot, -40 C, 3.0 V |
+| rejection_200mhz | at least 45 dB | 54.9 dB | 60.3 dB | 59.6 dB | fast_wcs_hot, -40 C, 3.6 V |
+| hd3 | at most -50 dBc | -55.3 dBc | -62.0 dBc | -57.6 dBc | fast_wcs_hot, 125 C, 3.6 V |
+| noise | at most 350 uVrms | 197 uVrms | 177 uVrms | 213 uVrms | slow_bcs_hot |
+| power | at most 5.5 mW | 3.14 mW | 3.26 mW | | tt only |
+| function_typical | 45 to 55 MHz | 49.94 MHz | 48.86 MHz | | tt only, code 3 |
+| function | -1 to 0.5 dB | -0.20 dB | -0.12 dB | -0.18 to -0.11 dB | fast_hot, slow_cold |
+| stability | at most 18 % | 17.0 % | 11.7 % | 14.1 % | slow_bcs_hot |
+| startup | at most 5 us | 0.17 us | 0.05 us | 0.07 us | slow_cold |
+| peaking_mismatch | at most 1 dB | 0.047 dB | 0.032 dB | | tt, 10 samples |
+| model_corner | at most 3 % | open | open | | the model is not built |
+| dynamic_range (stretch) | at least 66 dB | open | open | | the model is not built |
 
-The project's own rows, from the plan review (doc/design_review.rst):
+The project's own rows, from the reviews (doc/design_review.rst):
 
-| Row | Limit | tt, schematic | Worst, schematic | Where |
-|---|---|---|---|---|
-| headroom | at least 50 mV | 69.6 mV (-40 C, 3.0 V) | 58.0 mV | fast_hot, 125 C, 3.6 V |
-| noise_slow_hot | at most 350 uVrms | | 214 uVrms | slow_cold at 125 C, 3.0 V |
-| startup_slow_ramp | at most 5 us | 0 us | 0 us | every corner |
-| startup_supply_temp | at most 5 us | 0.09 us | 0.17 us | slow_cold, -40 C, 3.0 V |
-| pole_q | at most 5 % | 9.2 % | | tt only, open |
+| Row | Limit | First cut, schematic, worst | tt, extracted stage 3 | Worst, extracted stage 3 | Where |
+|---|---|---|---|---|---|
+| headroom | at least 50 mV | 58.0 mV | 67.8 mV | 62.2 mV | fast_wcs_hot, 125 C, 3.6 V |
+| noise_slow_hot | at most 350 uVrms | 214 uVrms | | 209 uVrms | slow_cold at 125 C, 3.0 V |
+| startup_slow_ramp | at most 5 us | 0 us | 0 us | 0 us | every corner |
+| startup_supply_temp | at most 5 us | 0.17 us | 0.05 us | 0.07 us | slow_cold, -40 C, 3.0 V |
+| overshoot_margin | at most 16.5 % | | 11.7 % | 14.1 % | slow_bcs_hot |
+| pole_q | at most 5 % | 9.2 % (missed) | 2.0 % | | tt only |
+| offset | mean +-3 sigma within +-20 mV | | -11.3 to 9.2 mV | | tt, 30 samples |
+| hd2_mismatch | at most -50 dBc | | -86.2 dBc | | tt, 10 samples |
+| corner_spread | sigma/mean at most 0.05 | | 0.035 | | tt, 30 samples, code 3 |
+
+`signoff run signoff/jorf_stage3.toml` (kind analog) ends SIGNOFF PASS: zero DRC violations in
+the kit's KLayout deck, an LVS match, and its row stage3_corner (31.5 to 38.5 MHz) met at every
+corner on the extracted stage: 33.86 to 35.24 MHz (34.15 to 34.69 MHz at tt). The planted layout
+fault fails LVS.
+
+The crossings of MOS and passive corners are recorded in doc/crossings.rst, and the layout in
+doc/layout.rst.
 
 ![Response of the eight trim codes at tt](doc/ac_codes.png)
 
-The plot is made by `make plots` (scripts/plot_ac.py) from the ac bench at tt on the
-schematic. Large-signal sweeps too long for CI are in doc/sweeps.csv (`make sweeps`).
+The plot is made by `make plots` (scripts/plot_ac.py) from the ac bench at tt with the
+extracted stage 3. The large-signal sweeps in doc/sweeps.csv (`make sweeps`) are still those
+of the first cut's schematic, and are to be run again with the model.
 
 ## Use
 
 Tools that the machine must have: ngspice 45 with the OSDI models of the kit, the IHP SG13G2
-kit under `$PDK_ROOT`, GNU make, Python 3 with pip, and `signoff`, the sign-off command.
-`signoff` is the project's sign-off: only a last line of SIGNOFF PASS is signed off. While
-items stand in signoff/pending the verdict is SIGNOFF OPEN.
+kit under `$PDK_ROOT`, KLayout with its Python module (`$PYTHON_EXE`, which instances the
+kit's PCells), Magic and Netgen, GNU make, Python 3 with pip, and `signoff`, the sign-off
+command. `signoff` is the project's sign-off: only a last line of SIGNOFF PASS is signed off.
+While items stand in signoff/pending the verdict is SIGNOFF OPEN.
 
 | Command | What it does |
 |---|---|
 | `make sim` | installs the Python packages and runs the ac bench at tt |
 | `make test` | installs the Python packages and runs the pytest cases in tests/ |
 | `make build` | extracts the gm/ID tables from the kit and compares them with tables/ |
+| `make layout` | draws jorf_stage3 into build/gds/jorf_stage3.gds |
 | `make sizes` | prints the first-cut sizes, noise budget and common-mode window |
 | `make signoff` | `signoff run` on every configuration in signoff/ |
-| `make sweeps` | HD3 from 5 to 40 MHz and the 200 MHz blocker at the cold ends |
-| `make plots` | the response plot of the eight codes, doc/ac_codes.png |
+| `make crossings` | the shortest benches at ten crossings of MOS and passive corners, into doc/crossings.csv (about 30 minutes) |
+| `make sweeps` | HD3 from 5 to 40 MHz and the 200 MHz blocker at the cold ends, into doc/sweeps.csv |
+| `make plots` | the response plot of the eight codes and the layout plot |
 
-`.ci/run` does all of these in order, as CI does.
+`.ci/run` installs the Python packages, builds the tables and the layout, runs the pytest
+cases, prints signoff/pending and runs `signoff run` on both configurations.
 
 ## Open items
 
-signoff/pending lists what is not met or not built: the Verilog-A model and its rows, the
-layout of the third-order stage and its trim bank, the faults that come with them, the
-datasheet, and the change of Q over the trim codes.
+signoff/pending lists what is not met or not built: the Verilog-A model with its row
+model_corner, the datasheet, the planted fault that must move a model figure, and the n-well
+junction capacitance that the extraction leaves out, for which the stage3 bench stands in with
+estimates.
 
 ## Files
 
@@ -118,8 +145,10 @@ datasheet, and the change of Q over the trim codes.
 | spice/ | one subcircuit a block |
 | benches/ | ngspice testbenches and the shared fixture (200 ohm a leg, 1 pF loads) |
 | jorf/ | measurement code, the small-signal model and the command benches |
-| scripts/ | gm/ID table extraction, first-cut sizing, sweep table |
+| layout/ | the gdstk layout of jorf_stage3: device rows, capacitor arrays, assembly, PCell writer |
+| scripts/ | gm/ID table extraction, first-cut sizing, sweep and crossing tables, node capacitance, plots |
 | tables/ | gm/ID tables, generated by scripts/gmid_tables.py |
-| signoff/ | configuration, locked limits and the pending list |
-| doc/ | design review, design notes, recorded sweeps |
+| signoff/ | configurations, locked limits and the pending list |
+| crossings/ | the crossing corners, added to signoff/jorf.toml for `make crossings` |
+| doc/ | design review, design notes, crossings, layout, recorded sweeps, plots |
 | tests/ | pytest cases, their inputs and the planted faults |
