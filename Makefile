@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/jorf.toml
 
-.PHONY: all setup build tables layout sizes sim test signoff sweeps crossings plots clean
+.PHONY: all setup build tables model layout sizes sim test signoff sweeps crossings cmrange model-sweeps trim-temperature power-corners plots clean
 
 all: build layout test
 
@@ -10,7 +10,14 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # gm/ID tables from the kit's models, rebuilt into build/ and compared with the committed ones
-build: tables
+build: tables model
+
+# verilog-a model of a cell half, for the model bench
+model: build/model/jorf_half.osdi
+build/model/jorf_half.osdi: model/jorf_half.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
 tables:
 	mkdir -p build/tables
 	$(PYTHON) scripts/gmid_tables.py --jobs 4 --out build/tables
@@ -37,12 +44,14 @@ signoff:
 	  signoff run $$config || exit 1; \
 	done
 
-# third harmonic from 5 to 40 MHz and the 200 MHz blocker at the cold ends, too long for CI;
-# the figures go to doc/sweeps.csv
+# third harmonic from 2 to 40 MHz and the 200 MHz blocker levels at every corner and the fast
+# corner taken cold, too long for CI; three runs at a time, the figures go to doc/sweeps.csv
+SWEEP_CORNERS := tt,slow_cold,fast_hot,slow_bcs_hot,fast_wcs_hot
 sweeps: setup
-	signoff sim $(CONFIG) sweep --corner slow_cold > build/sweep_slow_cold.log
+	mkdir -p build
+	signoff sim $(CONFIG) sweep -j 3 --corner $(SWEEP_CORNERS) > build/sweep_corners.log
 	signoff sim $(CONFIG) sweep --corner fast_hot --at temp=-40 > build/sweep_fast_cold.log
-	$(PYTHON) scripts/sweep_table.py build/sweep_slow_cold.log build/sweep_fast_cold.log > doc/sweeps.csv
+	$(PYTHON) scripts/sweep_table.py build/sweep_corners.log build/sweep_fast_cold.log > doc/sweeps.csv
 
 # shortest benches at the crossings of process, passives, temperature and supply, too long
 # for CI; the figures go to doc/crossings.csv, misses included (signoff sim exits 1 on a miss)
@@ -63,12 +72,67 @@ crossings: setup
 	done
 	$(PYTHON) scripts/crossings_table.py build/crossings/*.csv --out doc/crossings.csv
 
-# response of the eight codes at tt, from the ac run of `make sim`
+# input common-mode window around VCMI and the common-mode levels at every corner, at both supply
+# ends and at tt's own 3.3 V, too long for CI; the figures go to doc/cmrange.csv, failed runs
+# included. One run at a time, because each run keeps two ngspice processes busy.
+CMRANGE_CORNERS := tt,slow_cold,fast_hot,slow_bcs_hot,fast_wcs_hot
+cmrange: setup
+	mkdir -p build/cmrange
+	signoff sim $(CONFIG) cmrange -j 1 --samples 0 --corner $(CMRANGE_CORNERS) --at vdd=3.0,3.6 \
+	  --out build/cmrange/ends > build/cmrange/ends.log; echo "exit status $$?" >> build/cmrange/ends.log
+	signoff sim $(CONFIG) cmrange -j 1 --samples 0 --corner tt --out build/cmrange/tt \
+	  > build/cmrange/tt.log; echo "exit status $$?" >> build/cmrange/tt.log
+	$(PYTHON) scripts/cmrange_table.py build/cmrange/ends.log build/cmrange/tt.log --out doc/cmrange.csv
+
+# the model bench and the model's large-signal sweeps at every corner, too long for CI; the
+# figures go to doc/model.csv and doc/model_sweeps.csv, misses recorded in the logs
+MODEL_CORNERS := tt,slow_cold,fast_hot,slow_bcs_hot,fast_wcs_hot
+model-sweeps: setup build layout
+	mkdir -p build/model_runs
+	signoff sim $(CONFIG) model -j 5 --samples 0 --corner $(MODEL_CORNERS) --out build/model_runs/model \
+	  > build/model_runs/model.log; echo "exit status $$?" >> build/model_runs/model.log
+	signoff sim $(CONFIG) model_sweeps -j 5 --samples 0 --corner $(MODEL_CORNERS) --out build/model_runs/sweeps \
+	  > build/model_runs/sweeps.log; echo "exit status $$?" >> build/model_runs/sweeps.log
+	$(PYTHON) scripts/model_table.py build/model_runs/model/spec --corners $(MODEL_CORNERS) \
+	  --out doc/model.csv --source "\`make model-sweeps\`, extracted stage 3"
+	$(PYTHON) scripts/model_table.py build/model_runs/sweeps/spec --corners $(MODEL_CORNERS) \
+	  --out doc/model_sweeps.csv --source "\`make model-sweeps\`, extracted stage 3"
+
+# trimmed corner against temperature at each corner's own supply, for the datasheet
+TEMPERATURE_CORNERS := tt slow_cold fast_hot slow_bcs_hot fast_wcs_hot
+trim-temperature: setup build layout
+	mkdir -p build/trim_temperature
+	for corner in $(TEMPERATURE_CORNERS); do \
+	  signoff sim $(CONFIG) trim --samples 0 --corner $$corner --at temp=-40,0,27,85,125 \
+	    --out build/trim_temperature/$$corner > build/trim_temperature/$$corner.log; \
+	  echo "exit status $$?" >> build/trim_temperature/$$corner.log; \
+	  cp build/trim_temperature/$$corner/spec/values.csv build/trim_temperature/trim.$$corner.csv || exit 1; \
+	done
+	$(PYTHON) scripts/crossings_table.py build/trim_temperature/trim.*.csv --out doc/trim_temperature.csv \
+	  --source "\`make trim-temperature\`, extracted stage 3"
+
+# supply power at every corner and supply, for the datasheet; the row holds tt alone
+power-corners: setup build layout
+	mkdir -p build/power_corners
+	signoff sim $(CONFIG) power -j 2 --samples 0 --corner $(MODEL_CORNERS) --at vdd=3.0,3.3,3.6 \
+	  --out build/power_corners/run > build/power_corners/power.log; echo "exit status $$?" >> build/power_corners/power.log
+	$(PYTHON) scripts/crossings_table.py build/power_corners/run/spec/values.csv --out doc/power.csv \
+	  --source "\`make power-corners\`, extracted stage 3"
+
+# datasheet plots: the eight codes at tt from the ac run of `make sim`, the noise density at
+# tt, and the recorded tables of `make trim-temperature` and `make model-sweeps`
 plots: sim layout
 	$(PYTHON) scripts/plot_ac.py build/signoff/jorf.sim.ac/spec/ac/tt doc/ac_codes.png \
 	  --label "ac bench, tt, extracted stage 3, signoff sim signoff/jorf.toml ac --corner tt"
 	$(PYTHON) scripts/plot_layout.py build/gds/jorf_stage3.gds doc/jorf_stage3_layout.png --cell jorf_stage3 \
 	  --label "jorf_stage3, build/gds/jorf_stage3.gds from make layout"
+	signoff sim $(CONFIG) noise --corner tt --samples 0 --out build/plots/noise > build/plots_noise.log
+	$(PYTHON) scripts/plot_datasheet.py noise build/plots/noise/spec/noise/tt/noise/noise.txt doc/noise_density.png \
+	  --label "noise bench, tt, extracted stage 3, signoff sim signoff/jorf.toml noise --corner tt"
+	$(PYTHON) scripts/plot_datasheet.py temperature doc/trim_temperature.csv doc/corner_temperature.png \
+	  --label "trim bench, code held from 27 C, extracted stage 3, make trim-temperature"
+	$(PYTHON) scripts/plot_datasheet.py hd3 doc/model_sweeps.csv doc/hd3_model.png \
+	  --label "model, parameters from the extracted stage 3 at each corner, make model-sweeps"
 
 clean:
 	rm -rf build spec

@@ -180,3 +180,24 @@ and its Q lowered. Its C1 and C2 are scaled to 0.94 of their size, the fixed par
 taking the share of the 1 pF ADC load, which does not scale, and its C2/C1 ratio is 6 % lower.
 The high-Q pair reads Q 1.57 at tt, the overshoot at that crossing is 14.2 %, and the corner
 at code 3 is 48.9 MHz with 0.03 dB of peaking.
+
+Model corner high at code 7 without the banks' switches
+-------------------------------------------------------
+The first model read the node capacitances at 10 MHz as plain capacitors. Its corner agreed
+with the transistors within 0.4 % at code 0 but read 1.8 % high at tt and 4.1 % high at
+fast_wcs_hot (125 C, 3.6 V) at code 7, which missed model_corner. The loss that the held
+block showed between 100 kHz and 10 MHz grew with the code, so the switched capacitors reach
+their nodes through the trim switches' on-resistance, which rises at 125 C (about 150 ohm for
+stage 3's seven C1 units there). The model now carries each bank's switched part in series
+with a resistance, both measured against the same block at code 0, and the error is 0.2 to
+0.4 % at codes 0, 7 and the picked code at every corner.
+
+Model fault too weak as one IB1 unit left out
+---------------------------------------------
+The model takes every parameter from the positive halves, so a slip in one half shows as a
+difference between the model and the transistors, whose differential response averages the
+halves. Leaving out one of the six IB1 units of stage 2's negative half, the first planted
+slip tried, moved the transistors' corner by only 1.1 to 2.2 % at tt (picked code 2), so the
+model error stayed inside the 3 % of model_corner and the fault was not caught. The planted
+slip is now a transposed length of the negative half's fixed C1 in stage 2 (32.66 um for
+23.66 um), which moves the differential corner by 5 to 7 % at every code.

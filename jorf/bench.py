@@ -5,7 +5,7 @@ import re
 import subprocess
 import sys
 
-from jorf import measure, post
+from jorf import measure, model, post
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CODES = range(8)
@@ -71,8 +71,9 @@ def netlist_cells(text):
     return {match.lower() for match in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.I | re.M)}
 
 
-def deck_body(name, netlist):
-    """The deck's own lines, less the models that the header gives and the cells that the netlist gives."""
+def deck_body(name, netlist, given_params=("vdd", "code")):
+    """The deck's own lines, less the models that the header gives, the cells that the netlist
+    gives and the parameters that the run sets."""
     given = netlist_cells(netlist)
     lines = (ROOT / "benches" / name).read_text().splitlines()
     title, body = lines[0], []
@@ -86,7 +87,8 @@ def deck_body(name, netlist):
                 continue
             line = f".include {ROOT / target}"
         if text.startswith(".param"):
-            line = re.sub(r"\b(vdd|code)\s*=\s*\S+", "", line)
+            names = "|".join(map(re.escape, given_params))
+            line = re.sub(rf"\b({names})\s*=\s*\S+", "", line)
             if line.strip().lower() == ".param":
                 continue
         body.append(line)
@@ -100,15 +102,16 @@ def header_at(temp, vdd):
     return kept
 
 
-def run_deck(name, folder, temp, vdd, code, netlist=None):
+def run_deck(name, folder, temp, vdd, code, netlist=None, params=None):
     """Run benches/NAME in FOLDER at the given temperature, supply and trim code, on the run's
-    netlist or on the one given."""
+    netlist or on the one given, with PARAMS in place of the deck's own values."""
     folder.mkdir(parents=True, exist_ok=True)
     if netlist is None:
         netlist = pathlib.Path(environment("SIGNOFF_NETLIST")).read_text()
-    title, body = deck_body(name, netlist)
+    params = {"vdd": vdd, "code": code, **(params or {})}
+    title, body = deck_body(name, netlist, tuple(params))
     lines = [title] + header_at(temp, vdd) + [netlist] + body
-    lines += [f".param vdd={vdd} code={code}", f".temp {temp}", ".end"]
+    lines += [".param " + " ".join(f"{key}={value}" for key, value in params.items()), f".temp {temp}", ".end"]
     (folder / "run.sp").write_text("\n".join(lines) + "\n")
     (folder / ".spiceinit").write_text(spiceinit())
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
@@ -169,9 +172,116 @@ def headroom(workdir, temp, vdd):
     return figures + least[1:]
 
 
+SHOWN_CODES = (0, 7)
+
+
+def corner_of(folder, code, vector="vout"):
+    data = measure.read_wrdata(folder / f"ac_code{code}.txt", complex_vectors=(vector,))
+    return measure.f3db(data["frequency"], data[vector]) / 1e6
+
+
+def model_cards(workdir, temp, vdd, codes):
+    """.model cards of both cells at each of CODES, from held blocks at the run's corner, with
+    the parameters and extraction checks of each, and the largest holding current met."""
+    # operating point from the schematic, whose dc is the drawn stage's, as only c is extracted
+    devices_run = run_deck("model_devices.sp", workdir / "devices", temp, vdd, codes[0], schematic_netlist())
+    devices = post.read_par(devices_run / "devices.par", ())
+    levels = post.read_par(devices_run / "levels.par", ())
+    netlist = pathlib.Path(environment("SIGNOFF_NETLIST")).read_text()
+    cells = model.with_nets(model.with_nets(netlist, "jorf_stage3"), "jorf_stage2")
+
+    # code 0 first, as every code's banks are measured against it
+    cards, details, held_share = {}, {}, 0.0
+    for code in sorted({0, *codes}):
+        block = run_deck("model_block.sp", workdir / f"block_code{code}", temp, vdd, code, cells, levels)
+        held_share = max(held_share, model.held_point(block, devices))
+        cards[code], details[code] = "", {}
+        for stage in model.STAGES:
+            params, checks = model.parameters(block, devices, stage, workdir / "block_code0")
+            cards[code] += model.model_card(f"jorf_{stage}", params)
+            details[code][stage] = (params, checks)
+    return cards, details, held_share
+
+
+def model_bench(workdir, temp, vdd):
+    """The model against the transistors: corners at the picked code and at codes 0 and 7, of
+    which the largest error is judged, the model's 1% THD level at 2 MHz with the transistors'
+    THD there, and the dynamic range over the transistors' integrated noise."""
+    code, picked = pick_code(workdir)
+    figures = [("code", code), ("pick_f3db_mhz", picked)]
+    if (temp, vdd) == (TRIM_TEMP, TRIM_VDD):
+        held = workdir / "pick"
+    else:
+        held = run_deck("ac.sp", workdir / "held", temp, vdd, code)
+    cards, details, held_share = model_cards(workdir, temp, vdd, (code, *SHOWN_CODES))
+    for stage, (params, checks) in details[code].items():
+        figures += [(f"{stage}_{name}", value) for name, value in params.items()
+                    if name.startswith(("gm", "gds", "i1", "i3", "cb", "rb"))]
+        figures += [(f"{stage}_check_{name}", value) for name, value in checks.items()]
+
+    errors = {}
+    for shown in sorted({code, *SHOWN_CODES}):
+        folder = model.run_model("model_ac.sp", workdir / f"model_code{shown}", cards[shown])
+        data = measure.read_wrdata(folder / "model_ac.txt", complex_vectors=("vout", "vmid"))
+        modelled = measure.f3db(data["frequency"], data["vout"]) / 1e6
+        transistors = corner_of(held, shown)
+        errors[shown] = 100.0 * (modelled / transistors - 1.0)
+        suffix = "" if shown == code else f"_code{shown}"
+        figures += [(f"transistor_f3db{suffix}_mhz", transistors), (f"model_f3db{suffix}_mhz", modelled),
+                    (f"f3db_error{suffix}_signed_pct", errors[shown])]
+    worst_code, worst = model.worst_error(errors)
+    figures += [("held_current_share", held_share), ("worst_error_code", worst_code), ("f3db_error_pct", worst)]
+
+    # largest tone, from the model, checked once on the transistors
+    amplitude, thd, peak = model.thd_level(workdir / "thd", cards[code])
+    transistors = run_deck("hd3.sp", workdir / "thd_transistors", temp, vdd, code, params={"amp": f"{amplitude:.6g}"})
+    checked = dict(post.KINDS["hd3"](str(transistors)))
+    noise = dict(post.KINDS["noise"](str(run_deck("noise.sp", workdir / "noise", temp, vdd, code))))
+    figures += [("thd_level_vpp", 4.0 * amplitude), ("model_thd_pct", thd), ("model_out_vpp", 2.0 * peak),
+                ("transistor_thd_pct", checked["thd_pct"]), ("transistor_hd3_dbc", checked["hd3_dbc"]),
+                ("vn_uvrms", noise["vn_uvrms"]),
+                ("dr_db", model.dynamic_range_db(peak, noise["vn_uvrms"] * 1e-6))]
+    return figures
+
+
+SWEEP_MHZ = (2, 5, 10, 15, 20, 30, 40)
+HD3_VPP = (0.5, 1.0, 1.5, 2.0, 2.5)
+# two tones a pair, each 0.15 V 0-pk differential, the level at which the dissertation's
+# Table 3.1 filter was measured; a leg carries half of it
+PAIRS_MHZ = {"2mhz": (1.9, 2.1), "20mhz": (19.0, 21.0)}
+TONE_LEG_V = 0.075
+
+
+def model_sweeps_bench(workdir, temp, vdd):
+    """Large-signal sweeps of the model at the picked code, with one transistor run of the two
+    tones: HD3 of a 1.0 Vpp tone and the 1% THD level against frequency, HD3 against amplitude
+    at 2 MHz, and IM3 and IIP3 of the in-band pairs."""
+    code, picked = pick_code(workdir)
+    cards, _, held_share = model_cards(workdir, temp, vdd, (code,))
+    figures = [("code", code), ("held_current_share", held_share)]
+    for mhz in SWEEP_MHZ:
+        _, hd3, peak = model.tone(workdir / f"hd3_{mhz}mhz", cards[code], 0.25, mhz * 1e6)
+        amplitude, _, _ = model.thd_level(workdir / f"level_{mhz}mhz", cards[code], freq=mhz * 1e6)
+        figures += [(f"hd3_{mhz}mhz_dbc", hd3), (f"out_{mhz}mhz_vpp", 2.0 * peak),
+                    (f"level_{mhz}mhz_vpp", 4.0 * amplitude)]
+    for vpp in HD3_VPP:
+        thd, hd3, _ = model.tone(workdir / f"hd3_{vpp:g}vpp", cards[code], vpp / 4.0)
+        figures += [(f"hd3_2mhz_{vpp:g}vpp_dbc", hd3), (f"thd_2mhz_{vpp:g}vpp_pct", thd)]
+
+    transistors = run_deck("twotone.sp", workdir / "twotone", temp, vdd, code, params={"amp": TONE_LEG_V})
+    for name, (f1, f2) in PAIRS_MHZ.items():
+        modelled = model.two_tone(workdir / f"twotone_{name}", cards[code], TONE_LEG_V, f1 * 1e6, f2 * 1e6)
+        data = measure.read_wrdata(transistors / f"twotone_{name}.txt")
+        checked = model.im3_dbc(data["time"], data["vout"], f1 * 1e6, f2 * 1e6)
+        figures += [(f"im3_{name}_dbc", modelled), (f"iip3_{name}_dbm", model.iip3_dbm(2 * TONE_LEG_V, modelled)),
+                    (f"transistor_im3_{name}_dbc", checked),
+                    (f"transistor_iip3_{name}_dbm", model.iip3_dbm(2 * TONE_LEG_V, checked))]
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m jorf.bench")
-    parser.add_argument("kind", choices=["trim", "stage3", "hd3", "noise", "headroom"])
+    parser.add_argument("kind", choices=["trim", "stage3", "hd3", "noise", "headroom", "model", "model_sweeps"])
     args = parser.parse_args(argv)
     try:
         workdir = pathlib.Path(environment("SIGNOFF_DIR"))
@@ -179,6 +289,9 @@ def main(argv=None):
         vdd = float(environment("SIGNOFF_VDD"))
         if args.kind == "headroom":
             post.emit(headroom(workdir, temp, vdd))
+            return 0
+        if args.kind in ("model", "model_sweeps"):
+            post.emit({"model": model_bench, "model_sweeps": model_sweeps_bench}[args.kind](workdir, temp, vdd))
             return 0
         code, picked = pick_code(workdir)
         figures = [("code", code), ("pick_f3db_mhz", picked)]

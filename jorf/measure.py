@@ -152,6 +152,49 @@ def rejection_db(freq, h, at=200e6):
     return float(gain[0] - _interp_log(freq, gain, at))
 
 
+def _notch_refined(freq, h, k):
+    # |H| is a V in dB near a notch, so a parabola in dB misplaces it. H itself is
+    # smooth, so a complex quadratic through three points is searched instead.
+    x = np.log10(freq[k - 1:k + 2])
+    y = h[k - 1:k + 2]
+    grid = np.linspace(x[0], x[2], 801)
+    terms = [np.prod([(grid - x[j]) / (x[i] - x[j]) for j in range(3) if j != i], axis=0) for i in range(3)]
+    magnitude = np.abs(sum(y[i] * terms[i] for i in range(3)))
+    best = int(np.argmin(magnitude))
+    if magnitude[best] >= abs(h[k]):
+        return float(freq[k]), float(abs(h[k]))
+    return float(10.0 ** grid[best]), float(magnitude[best])
+
+
+def stop_band(freq, h):
+    """Notch and floor of the stop band, gains in dB relative to the low-frequency gain.
+
+    The notch is the deepest local minimum of |H| above the corner, and the floor the
+    highest gain from there to the end of the sweep. A response with no such minimum fails."""
+    freq, h = _sweep(freq, h, minimum=3)
+    gain = gain_db(freq, h)
+    corner = f3db(freq, h)
+
+    # interior local minima above the corner
+    inside = np.arange(1, len(gain) - 1)
+    inside = inside[(freq[inside] > corner) & (gain[inside] < gain[inside - 1]) & (gain[inside] <= gain[inside + 1])]
+    if len(inside) == 0:
+        raise ValueError(
+            f"response has no notch between the corner {corner:.4g} Hz and the sweep's end {freq[-1]:.4g} Hz")
+    k = int(inside[np.argmin(gain[inside])])
+    notch_hz, notch_magnitude = _notch_refined(freq, h, k)
+    if notch_magnitude == 0:
+        raise ValueError(f"response is exactly zero near {notch_hz:.4g} Hz")
+
+    top = k + 1 + int(np.argmax(gain[k + 1:]))
+    return {
+        "notch_hz": notch_hz,
+        "notch_db": float(20.0 * np.log10(notch_magnitude) - gain[0]),
+        "floor_hz": float(freq[top]),
+        "floor_db": float(gain[top] - gain[0]),
+    }
+
+
 def _record(t, v, minimum=4):
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
@@ -198,14 +241,19 @@ def _window(t, v, f0, periods):
     return t, v, max(start, t[0]), span
 
 
-def harmonics(t, v, f0, periods, count=10, samples_per_period=512):
+def lines(t, v, f0, periods, count=10, samples_per_period=512):
+    """Amplitudes at 1 to COUNT times F0 over the record's last PERIODS periods of F0."""
     t, v, start, span = _window(t, v, f0, periods)
     periods = int(periods)
     points = periods * samples_per_period
     grid = start + span * np.arange(points) / points
     samples = _cubic(t, v, grid)
     spectrum = np.abs(np.fft.rfft(samples)) * 2.0 / points
-    amplitude = spectrum[periods * np.arange(1, count + 1)]
+    return spectrum[periods * np.arange(1, count + 1)], samples
+
+
+def harmonics(t, v, f0, periods, count=10, samples_per_period=512):
+    amplitude, samples = lines(t, v, f0, periods, count, samples_per_period)
     if not amplitude[0] > 1e-9 * np.max(np.abs(samples)):
         raise ValueError("record has no fundamental")
     return amplitude
@@ -323,6 +371,28 @@ def worst(values, key="max"):
     pick = max if key == "max" else min
     name, value = pick(items, key=lambda item: item[1])
     return name, float(value)
+
+
+def blocker_limit(shifts, limit_db):
+    """Largest blocker level below the first whose gain shift exceeds limit_db in size.
+
+    Zero when the smallest level already exceeds it; the largest level when none does."""
+    if not shifts:
+        raise ValueError("no blocker levels")
+    if not limit_db > 0:
+        raise ValueError(f"shift limit {limit_db} must be positive")
+    for level, shift in shifts.items():
+        if not (np.isfinite(level) and level > 0):
+            raise ValueError(f"blocker level {level} must be positive")
+        if not np.isfinite(shift):
+            raise ValueError(f"shift at blocker level {level} is not finite")
+
+    passed = 0.0
+    for level, shift in sorted(shifts.items()):
+        if abs(shift) > limit_db:
+            break
+        passed = float(level)
+    return passed
 
 
 def read_raw_ascii(path):

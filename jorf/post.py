@@ -69,6 +69,13 @@ def post_ac(folder):
         ("peaking_db", measure.peaking_db(freq, h)),
         ("rejection_db", measure.rejection_db(freq, h, at=REJECTION_HZ)),
     ]
+    stop = measure.stop_band(freq, h)
+    figures += [
+        ("notch_mhz", stop["notch_hz"] / 1e6),
+        ("notch_db", stop["notch_db"]),
+        ("floor_db", stop["floor_db"]),
+        ("floor_mhz", stop["floor_hz"] / 1e6),
+    ]
     for code in CODES:
         path = os.path.join(folder, f"ac_code{code}.txt")
         if os.path.exists(path):
@@ -113,8 +120,9 @@ def post_noise(folder):
     return figures
 
 
-SWEEP_HZ = ("5e6", "10e6", "20e6", "40e6")
-BLOCKER_LEVELS = ("0", "0.25")
+SWEEP_HZ = ("2e6", "5e6", "10e6", "20e6", "40e6")
+BLOCKER_VPP = ("0", "0.25", "0.5", "0.75", "1.0", "1.5")
+BLOCKER_SHIFT_DB = 0.1
 
 
 def post_sweep(folder):
@@ -126,12 +134,18 @@ def post_sweep(folder):
         t, v = data["time"], data["vout"]
         figures.append((f"hd3_{f0 / 1e6:.0f}mhz_dbc", measure.hd3_dbc(t, v, f0, par["periods"])))
         figures.append((f"vout_{f0 / 1e6:.0f}mhz_vpp", measure.peak_to_peak(t, v, f0, par["periods"])))
+
+    # 2 MHz tone gain under each blocker, against the tone alone
     tone = {}
-    for level in BLOCKER_LEVELS:
+    for level in BLOCKER_VPP:
         data = _vectors(os.path.join(folder, f"tone_{level}.txt"), "time", real=("vout",))
         amplitude = measure.harmonics(data["time"], data["vout"], par["tone_hz"], par["tone_periods"], count=1)
-        tone[level] = float(amplitude[0])
-    figures.append(("blocker_gain_shift_db", 20 * math.log10(tone[BLOCKER_LEVELS[1]] / tone[BLOCKER_LEVELS[0]])))
+        tone[float(level)] = float(amplitude[0])
+    alone = tone.pop(0.0)
+    shifts = {level: 20 * math.log10(value / alone) for level, value in tone.items()}
+    for level, shift in shifts.items():
+        figures.append((f"blocker_{level * 1e3:.0f}mvpp_shift_db", shift))
+    figures.append(("blocker_limit_vpp", measure.blocker_limit(shifts, BLOCKER_SHIFT_DB)))
     return figures
 
 

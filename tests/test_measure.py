@@ -31,6 +31,17 @@ def butterworth(freq, corner, order):
     return np.prod(-poles / (s - poles), axis=1)
 
 
+def zero_pair(freq, zero, q):
+    x = freq / zero
+    return 1.0 - x * x + 1j * x / q
+
+
+def two_notches(freq, q_low, q_high):
+    # zero pairs at 250 and 600 MHz, real zeros bring the floor up and two poles bring it down again
+    return (butterworth(freq, 50e6, 5) * zero_pair(freq, 250e6, q_low) * zero_pair(freq, 600e6, q_high)
+            * (1 + 1j * freq / 60e6) ** 3 / (1 + 1j * freq / 200e6) ** 2)
+
+
 def uneven_time(stop, mean_step, seed=1, breakpoint=None):
     rng = np.random.default_rng(seed)
     steps = mean_step * rng.uniform(0.3, 1.7, int(1.2 * stop / mean_step))
@@ -187,10 +198,63 @@ def test_rejection_outside_sweep(at):
         measure.rejection_db(freq, first_order(freq, 1e6), at=at)
 
 
+# stop band
+
+@pytest.mark.parametrize("q, notch_hz, notch_db", [(5, 284.80e6, -69.37), (20, 280.29e6, -81.30),
+                                                   (100, 280.01e6, -95.27)])
+def test_notch_and_floor(q, notch_hz, notch_db):
+    # low-pass times a zero pair at 280 MHz and three real zeros at 150 MHz; the reference figures
+    # come from the same response on a grid a thousand times finer
+    freq = sweep(1e5, 1e9, 40)
+    h = 0.5 * butterworth(freq, 50e6, 5) * zero_pair(freq, 280e6, q) * (1 + 1j * freq / 150e6) ** 3
+    result = measure.stop_band(freq, h)
+    assert result["notch_hz"] == pytest.approx(notch_hz, rel=0.002)
+    assert result["notch_db"] == pytest.approx(notch_db, abs=0.2)
+    assert result["floor_hz"] == pytest.approx(1e9)
+    assert result["floor_db"] == pytest.approx(-58.97, abs=0.02)
+
+
+@pytest.mark.parametrize("q_low, q_high, notch_hz, notch_db, floor_hz, floor_db", [
+    (30, 3, 250.19e6, -71.24, 339.0e6, -53.89),
+    (3, 30, 600.07e6, -83.66, 1e9, -56.49),
+])
+def test_deepest_of_two_notches(q_low, q_high, notch_hz, notch_db, floor_hz, floor_db):
+    freq = sweep(1e5, 1e9, 40)
+    result = measure.stop_band(freq, two_notches(freq, q_low, q_high))
+    assert result["notch_hz"] == pytest.approx(notch_hz, rel=0.002)
+    assert result["notch_db"] == pytest.approx(notch_db, abs=0.2)
+    assert result["floor_hz"] == pytest.approx(floor_hz, rel=0.02)
+    assert result["floor_db"] == pytest.approx(floor_db, abs=0.05)
+
+
+def test_stop_band_from_ngspice():
+    # twin-T notch behind an RC low-pass; the references are fine linear sweeps of the same deck
+    data = measure.read_wrdata(CASES / "notch_ac.txt")
+    result = measure.stop_band(data["frequency"], data["vout"])
+    assert result["notch_hz"] == pytest.approx(977.61e3, rel=0.002)
+    assert result["notch_db"] == pytest.approx(-58.01, abs=0.1)
+    assert result["floor_hz"] == pytest.approx(2.595e6, rel=0.05)
+    assert result["floor_db"] == pytest.approx(-34.31, abs=0.05)
+
+
+def test_monotonic_stop_band_has_no_notch():
+    freq = sweep(1e5, 1e9, 40)
+    with pytest.raises(ValueError, match="no notch"):
+        measure.stop_band(freq, butterworth(freq, 50e6, 5))
+
+
+def test_dip_below_corner_is_not_a_notch():
+    freq = sweep(1e5, 1e9, 40)
+    dip = zero_pair(freq, 10e6, 2.0) / zero_pair(freq, 10e6, 1.8)
+    with pytest.raises(ValueError, match="no notch"):
+        measure.stop_band(freq, dip * butterworth(freq, 50e6, 5))
+
+
 FREQUENCY_FUNCTIONS = [
     measure.gain_db,
     measure.f3db,
     measure.peaking_db,
+    measure.stop_band,
     lambda f, h: measure.rejection_db(f, h, at=2e3),
     lambda f, h: measure.integrated_noise(f, np.abs(h), 1e3, 3e3),
 ]
@@ -417,6 +481,34 @@ def test_step_bad_arguments(t_step, v_step):
     v = np.where(t > 0.1e-6, 1.0, 0.0)
     with pytest.raises(ValueError):
         measure.step_response(t, v, t_step, v_step)
+
+
+# blocker limit
+
+@pytest.mark.parametrize("shifts, limit", [
+    ({0.25: -0.02, 0.5: -0.05, 1.0: -0.12}, 0.5),
+    ({1.0: -0.12, 0.5: -0.05, 0.25: -0.02}, 0.5),
+    ({0.25: -0.02, 0.5: 0.11, 1.0: -0.05}, 0.25),
+    ({1.0: -0.05, 0.5: 0.11, 0.25: -0.02}, 0.25),
+    ({0.25: -0.02, 0.5: -0.05, 1.0: -0.1}, 1.0),
+    ({0.25: -0.2, 0.5: -0.05}, 0.0),
+])
+def test_blocker_limit(shifts, limit):
+    assert measure.blocker_limit(shifts, 0.1) == limit
+
+
+@pytest.mark.parametrize("shifts, limit_db", [
+    ({}, 0.1),
+    ({0.25: math.nan}, 0.1),
+    ({0.25: -0.01, 1.0: math.inf}, 0.1),
+    ({0.0: -0.01}, 0.1),
+    ({-0.5: -0.01}, 0.1),
+    ({0.25: -0.01}, 0.0),
+    ({0.25: -0.01}, -0.1),
+])
+def test_blocker_limit_rejects(shifts, limit_db):
+    with pytest.raises(ValueError):
+        measure.blocker_limit(shifts, limit_db)
 
 
 # worst case

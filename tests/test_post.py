@@ -25,13 +25,22 @@ def second_order(freq, natural, q):
     return 1.0 / (1.0 - x * x + 1j * x / q)
 
 
+def zero_pair(freq, zero, q):
+    x = freq / zero
+    return 1.0 - x * x + 1j * x / q
+
+
 def ac_sweep():
     return np.logspace(4, 9, 5 * 50 + 1)
 
 
-def write_ac(path, corner=50e6):
+def write_ac(path, corner=50e6, notch=True):
+    # a zero pair at 280 MHz and three real zeros at 150 MHz give the notch and the floor
     freq = ac_sweep()
-    write_wrdata(path, "frequency", freq, {"vout": butterworth(freq, corner)})
+    h = butterworth(freq, corner)
+    if notch:
+        h = h * zero_pair(freq, 280e6, 20) * (1 + 1j * freq / 150e6) ** 3
+    write_wrdata(path, "frequency", freq, {"vout": h})
 
 
 def write_hd3(folder, f0=2e6, periods=2, hd3_dbc=-55.0, amplitude=0.5):
@@ -81,19 +90,32 @@ def overshoot(zeta):
 # ac
 
 def test_ac(tmp_path, capsys):
+    # references from the same response on a grid ten thousand times finer
     write_ac(tmp_path / "ac.txt")
     code, figures, _ = run("ac", tmp_path, capsys)
     assert code == 0
-    assert list(figures) == ["dc_gain_db", "f3db_mhz", "peaking_db", "rejection_db"]
+    assert list(figures) == ["dc_gain_db", "f3db_mhz", "peaking_db", "rejection_db",
+                             "notch_mhz", "notch_db", "floor_db", "floor_mhz"]
     assert figures["dc_gain_db"] == pytest.approx(0.0, abs=1e-3)
-    assert figures["f3db_mhz"] == pytest.approx(50.0, rel=0.01)
-    assert figures["peaking_db"] < 0.01
-    assert figures["rejection_db"] == pytest.approx(60.2, abs=0.1)
+    assert figures["f3db_mhz"] == pytest.approx(52.52, rel=0.005)
+    assert figures["peaking_db"] == pytest.approx(0.434, abs=0.01)
+    assert figures["rejection_db"] == pytest.approx(53.07, abs=0.05)
+    assert figures["notch_mhz"] == pytest.approx(280.29, rel=0.002)
+    assert figures["notch_db"] == pytest.approx(-81.30, abs=0.2)
+    assert figures["floor_db"] == pytest.approx(-58.97, abs=0.02)
+    assert figures["floor_mhz"] == pytest.approx(1000.0)
+
+
+def test_ac_without_notch(tmp_path, capsys):
+    write_ac(tmp_path / "ac.txt", notch=False)
+    code, figures, error = run("ac", tmp_path, capsys)
+    assert code != 0 and not figures
+    assert "no notch" in error
 
 
 def test_ac_codes(tmp_path, capsys):
     write_ac(tmp_path / "ac.txt")
-    write_ac(tmp_path / "ac_code0.txt", corner=40e6)
+    write_ac(tmp_path / "ac_code0.txt", corner=40e6, notch=False)
     freq = ac_sweep()
     write_wrdata(tmp_path / "ac_code7.txt", "frequency", freq, {"vout": second_order(freq, 60e6, 2.0)})
     code, figures, _ = run("ac", tmp_path, capsys)
@@ -244,6 +266,74 @@ def test_step_missing_par(tmp_path, capsys):
     assert "step.par" in error
 
 
+# sweep
+
+SWEEP_HD3_DBC = {"2e6": -62.0, "5e6": -51.0, "10e6": -40.0, "20e6": -24.0, "40e6": -38.0}
+SHIFTS_DB = {"0.25": -0.02, "0.5": -0.05, "0.75": -0.08, "1.0": -0.12, "1.5": -0.3}
+
+
+def write_sweep(folder, shifts=SHIFTS_DB):
+    for name, hd3 in SWEEP_HD3_DBC.items():
+        f0 = float(name)
+        t = np.linspace(0, 0.3e-6 + 2 / f0, 2001)
+        w = 2 * math.pi * f0
+        v = 0.5 * (np.sin(w * t) + 10 ** (hd3 / 20) * np.sin(3 * w * t))
+        write_wrdata(folder / f"hd3_{name}.txt", "time", t, {"vout": v})
+
+    # the blocker's leftover at the output must fall in no bin of the tone
+    t = np.linspace(0, 0.7e-6, 3501)
+    for level, shift in {"0": 0.0, **shifts}.items():
+        tone = 0.025 * 10 ** (shift / 20) * np.sin(2 * math.pi * 2e6 * t)
+        blocker = 1e-3 * float(level) * np.sin(2 * math.pi * 200e6 * t)
+        write_wrdata(folder / f"tone_{level}.txt", "time", t, {"vout": tone + blocker})
+    (folder / "sweep.par").write_text("periods = 2\ntone_hz = 2e6\ntone_periods = 1\n")
+
+
+def test_sweep(tmp_path, capsys):
+    write_sweep(tmp_path)
+    code, figures, _ = run("sweep", tmp_path, capsys)
+    assert code == 0
+    x = np.linspace(0, 2 * math.pi, 100001)
+    for name, hd3 in SWEEP_HD3_DBC.items():
+        megahertz = f"{float(name) / 1e6:.0f}"
+        swing = 0.5 * np.ptp(np.sin(x) + 10 ** (hd3 / 20) * np.sin(3 * x))
+        assert figures[f"hd3_{megahertz}mhz_dbc"] == pytest.approx(hd3, abs=0.1)
+        assert figures[f"vout_{megahertz}mhz_vpp"] == pytest.approx(swing, rel=0.005)
+    for level, millivolts in (("0.25", 250), ("0.5", 500), ("0.75", 750), ("1.0", 1000), ("1.5", 1500)):
+        assert figures[f"blocker_{millivolts}mvpp_shift_db"] == pytest.approx(SHIFTS_DB[level], abs=0.002)
+    assert figures["blocker_limit_vpp"] == 0.75
+
+
+@pytest.mark.parametrize("shifts, limit", [
+    ((-0.01, -0.02, -0.03, -0.05, -0.09), 1.5),
+    ((-0.11, -0.02, -0.03, -0.05, -0.09), 0.0),
+    ((-0.01, 0.12, -0.03, -0.05, -0.09), 0.25),
+    ((-0.01, -0.02, -0.15, -0.05, -0.09), 0.5),
+])
+def test_sweep_blocker_limit(tmp_path, capsys, shifts, limit):
+    write_sweep(tmp_path, dict(zip(SHIFTS_DB, shifts)))
+    code, figures, _ = run("sweep", tmp_path, capsys)
+    assert code == 0
+    assert figures["blocker_limit_vpp"] == limit
+
+
+@pytest.mark.parametrize("name", ["tone_0.txt", "tone_1.5.txt", "hd3_2e6.txt", "sweep.par"])
+def test_sweep_missing_file(tmp_path, capsys, name):
+    write_sweep(tmp_path)
+    (tmp_path / name).unlink()
+    code, figures, error = run("sweep", tmp_path, capsys)
+    assert code != 0 and not figures
+    assert name in error
+
+
+def test_sweep_garbled_tone(tmp_path, capsys):
+    write_sweep(tmp_path)
+    (tmp_path / "tone_0.75.txt").write_text(" time vout\n 0.0 0.0\n 1e-9 0.0x1\n")
+    code, figures, error = run("sweep", tmp_path, capsys)
+    assert code != 0 and not figures
+    assert "tone_0.75.txt" in error
+
+
 # every kind: missing, empty and garbled input
 
 MAIN_FILES = {"ac": "ac.txt", "hd3": "hd3.txt", "noise": "noise.txt", "step": "step.txt"}
@@ -331,11 +421,11 @@ def test_module_entry_point(tmp_path):
                             cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
-    assert len(lines) == 4
+    assert len(lines) == 8
     assert all(line.count(" = ") == 1 for line in lines)
-    name, _, value = lines[1].partition(" = ")
-    assert name == "f3db_mhz"
-    assert float(value) == pytest.approx(50.0, rel=0.01)
+    name, _, value = lines[4].partition(" = ")
+    assert name == "notch_mhz"
+    assert float(value) == pytest.approx(280.29, rel=0.002)
 
 
 def test_module_entry_point_fails(tmp_path):

@@ -120,13 +120,17 @@ While items stand in signoff/pending the verdict is SIGNOFF OPEN.
 |---|---|
 | `make sim` | installs the Python packages and runs the ac bench at tt |
 | `make test` | installs the Python packages and runs the pytest cases in tests/ |
-| `make build` | extracts the gm/ID tables from the kit and compares them with tables/ |
+| `make build` | extracts the gm/ID tables from the kit and compares them with tables/, and compiles the Verilog-A model with OpenVAF into build/model/ |
 | `make layout` | draws jorf_stage3 into build/gds/jorf_stage3.gds |
 | `make sizes` | prints the first-cut sizes, noise budget and common-mode window |
 | `make signoff` | `signoff run` on every configuration in signoff/ |
 | `make crossings` | the shortest benches at ten crossings of MOS and passive corners, into doc/crossings.csv (about 30 minutes) |
-| `make sweeps` | HD3 from 5 to 40 MHz and the 200 MHz blocker at the cold ends, into doc/sweeps.csv |
-| `make plots` | the response plot of the eight codes and the layout plot |
+| `make sweeps` | transistor HD3 of a 1.0 Vpp tone from 2 to 40 MHz and the 200 MHz blocker steps at every corner, into doc/sweeps.csv (about 25 minutes) |
+| `make cmrange` | the input common-mode range around VCMI and the common-mode levels at every corner and supply end, into doc/cmrange.csv |
+| `make model-sweeps` | the model bench and the model's large-signal sweeps with their transistor check points at every corner, into doc/model.csv and doc/model_sweeps.csv (about 15 minutes) |
+| `make trim-temperature` | the trimmed corner from -40 to 125 C at every corner, into doc/trim_temperature.csv |
+| `make power-corners` | supply power at every corner and supply, into doc/power.csv |
+| `make plots` | the datasheet's plots from the tables in doc/, the noise run at tt and the layout |
 
 `.ci/run` installs the Python packages, builds the tables and the layout, runs the pytest
 cases, prints signoff/pending and runs `signoff run` on both configurations.
