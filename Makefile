@@ -98,12 +98,12 @@ model-sweeps: setup build layout
 	$(PYTHON) scripts/model_table.py build/model_runs/sweeps/spec --corners $(MODEL_CORNERS) \
 	  --out doc/model_sweeps.csv --source "\`make model-sweeps\`, extracted stage 3"
 
-# trimmed corner against temperature at each corner's own supply, for the datasheet
+# trimmed corner against temperature at each corner, at 3.0 and 3.6 V, for the datasheet
 TEMPERATURE_CORNERS := tt slow_cold fast_hot slow_bcs_hot fast_wcs_hot
 trim-temperature: setup build layout
 	mkdir -p build/trim_temperature
 	for corner in $(TEMPERATURE_CORNERS); do \
-	  signoff sim $(CONFIG) trim --samples 0 --corner $$corner --at temp=-40,0,27,85,125 \
+	  signoff sim $(CONFIG) trim -j 5 --samples 0 --corner $$corner --at temp=-40,0,27,85,125 \
 	    --out build/trim_temperature/$$corner > build/trim_temperature/$$corner.log; \
 	  echo "exit status $$?" >> build/trim_temperature/$$corner.log; \
 	  cp build/trim_temperature/$$corner/spec/values.csv build/trim_temperature/trim.$$corner.csv || exit 1; \
@@ -130,9 +130,9 @@ plots: sim layout
 	$(PYTHON) scripts/plot_datasheet.py noise build/plots/noise/spec/noise/tt/noise/noise.txt doc/noise_density.png \
 	  --label "noise bench, tt, extracted stage 3, signoff sim signoff/jorf.toml noise --corner tt"
 	$(PYTHON) scripts/plot_datasheet.py temperature doc/trim_temperature.csv doc/corner_temperature.png \
-	  --label "trim bench, code held from 27 C, extracted stage 3, make trim-temperature"
-	$(PYTHON) scripts/plot_datasheet.py hd3 doc/model_sweeps.csv doc/hd3_model.png \
-	  --label "model, parameters from the extracted stage 3 at each corner, make model-sweeps"
+	  --label "trim bench, code picked at 27 C and 3.3 V and held, extracted stage 3, make trim-temperature"
+	$(PYTHON) scripts/plot_datasheet.py hd3 doc/model_sweeps.csv doc/sweeps.csv doc/hd3_model.png \
+	  --label "model (lines) at each corner's picked code, make model-sweeps; transistors (x), make sweeps"
 
 clean:
 	rm -rf build spec

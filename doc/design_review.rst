@@ -67,10 +67,14 @@ in the project's terms. Results are from ``signoff run signoff/jorf.toml`` and
      - no row fails; datasheet and model
      - The datasheet is to state the largest input against frequency and a blocker limit,
        and the model is to carry the current and headroom limits.
-     - ``make sweeps`` (bench sweep, code 3 untrimmed, recorded in doc/sweeps.csv). At
-       slow_cold, 1.0 Vpp gives HD3 of -41 dBc at 5 MHz and -28 dBc at 10 MHz, and a 1.0 Vpp
-       200 MHz blocker moves the 2 MHz gain by -0.14 dB (-0.20 dB at fast_hot, -40 C),
-       beyond the 0.1 dB aim. The datasheet limits are open with the model.
+     - ``make sweeps`` (bench sweep, code 3, transistors, doc/sweeps.csv) at the five corners
+       and at fast_hot, -40 C. A 1.0 Vpp tone reads HD3 of -24 dBc at 20 MHz at tt and
+       -21 dBc at fast_hot, -40 C. The gain of a 2 MHz tone moves by no more than 0.1 dB
+       under a 200 MHz blocker of 0.75 Vpp at every corner except fast_wcs_hot, where the
+       limit is 0.5 Vpp (-0.11 dB at 0.75 Vpp). The model carries the bias-current and
+       triode limits, and ``make model-sweeps`` gives its 1 % THD level against frequency
+       (doc/model_sweeps.csv): 0.34 to 0.52 Vpp at 30 MHz, the least, and 1.63 to 2.29 Vpp
+       at 2 MHz. Both go into the datasheet.
    * - R7
      - HD3 and gain budgets rested on the wrong mechanism, and a short follower loses gain.
      - costs hd3 and function margin
@@ -140,20 +144,30 @@ doc/crossings.rst), unless stated otherwise.
      - no row fails, datasheet
      - The datasheet is to give the largest input against frequency, and the model is to
        carry the bias-current limit.
-     - ``make sweeps`` recorded in doc/sweeps.csv (first cut). Open with the model.
+     - The model's 1 % THD level at 2 MHz (bench model, every corner in CI) is 1.63 to
+       2.29 Vpp, and one transistor transient at that level reads 0.87 to 1.26 % THD. Against
+       frequency the level falls to 0.34 to 0.52 Vpp near 30 MHz (``make model-sweeps``), in
+       line with the transistor HD3 of ``make sweeps`` (-17.7 dBc from the model and
+       -23.9 dBc from the transistors at 20 MHz, tt). The datasheet gives the largest input
+       against frequency at every corner.
    * - F4
      - The stop band flattens near -55 dB above 300 MHz as M1's gate-source capacitance
        carries the input forward.
      - no row fails, datasheet
      - The datasheet is to state the floor and the notch frequency.
-     - The ac bench runs to 1 GHz. Open with the datasheet.
+     - The ac post prints the notch and the floor above it at every corner in CI: at tt the
+       notch lies at 275 MHz, 87 dB down, and the floor is -60.2 dB at 944 MHz. The
+       datasheet states both at every corner.
    * - F5
      - VCMI and the output common mode move with process and supply, and no run shows how far
        a mixer's common-mode loop may miss VCMI.
      - no row fails, integration
      - The datasheet is to give both levels and the input common-mode range around VCMI.
-     - Bench offset prints VCMI and the output common mode at every run. Open with the
-       datasheet.
+     - ``make cmrange`` (bench cmrange, doc/cmrange.csv) steps the input common mode about
+       VCMI at every corner and supply end with a 1.0 Vpp signal on top. VCMI is 0.70 to
+       1.79 V and the output common mode 0.53 to 0.58 V below VDD. Headroom sets both edges
+       everywhere: -150 to +125 mV at tt, and only +-50 mV at fast_wcs_hot. The datasheet
+       gives the levels and ranges, and asks the mixer's loop to take VCMI as its reference.
 
 Review of the layout and model plan
 -----------------------------------
@@ -185,8 +199,15 @@ Review of the layout and model plan
    * - G3
      - A model without the followers' floating gate capacitance misses the corner by 5 to 9 %.
      - blocks model_corner
-     - The model is to carry Cgs + Cgb and Cgd of every follower.
-     - Open with the model.
+     - The model carries every capacitance of a half as measured on the held block, with the
+       floating pairs of each follower (gate to source and to drain) in both directions, and
+       each bank's switched part through its switches' on-resistance. No correction factor.
+     - Row ``model_corner`` judges the largest error of codes 0, 7 and the picked code at
+       every corner: 0.21 to 0.40 %. On the tt cards of ``make model-sweeps``, the same model
+       with the floating pairs left out reads 2.2 to 3.1 % high, and with them moved to
+       ground 0.8 to 1.5 % low (a one-off run, not a bench). Without the banks'
+       on-resistance the model read 4.1 % high at fast_wcs_hot, code 7
+       (doc/design_notes.rst).
    * - G4
      - The netlist wrote C1 with its top plate on the output, and Metal5 bottom plates on X
        would add about 35 fF there.
@@ -199,5 +220,10 @@ Review of the layout and model plan
    * - G5
      - The model's 1 % THD level has no physical cause below 3 Vpp without a triode limit.
      - stretch row and datasheet
-     - The model is to carry a smooth triode limit from VDS - vdss.
-     - Open with the model.
+     - Each follower and current source in the model has a square-law triode share below its
+       vdss, from the operating point's VDS and vdss, beside the cut-off at its bias
+       current. M1's output conductance also carries the curvature of its drain sweep,
+       because its VSD follows the output.
+     - Bench model at every corner: the model's 1 % THD level is 1.63 to 2.29 Vpp, and the
+       transistors read 0.87 to 1.26 % THD at that level. The dynamic range is 68.8 to
+       73.8 dB against the 66 dB stretch row.

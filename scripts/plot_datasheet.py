@@ -9,6 +9,7 @@ import sys
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import matplotlib.ticker  # noqa: E402
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from jorf import measure  # noqa: E402
@@ -61,41 +62,67 @@ def plot_temperature(args):
         match = re.fullmatch(r"(\S+) temp=(\S+) vdd=(\S+)", row["where"])
         if not match:
             raise ValueError(f"{args.table}: unreadable place {row['where']}")
-        table.setdefault(match.group(1), []).append((float(match.group(2)), float(row["value"])))
+        key = (match.group(1), float(match.group(3)))
+        table.setdefault(key, []).append((float(match.group(2)), float(row["value"])))
     if not table:
         raise ValueError(f"{args.table}: no corner_trimmed rows")
     fig, ax = plt.subplots(figsize=(5, 3.2), dpi=100)
-    for corner in CORNERS:
-        if corner in table:
-            points = sorted(table[corner])
-            ax.plot([t for t, _ in points], [f for _, f in points], marker="o", ms=3, lw=1, label=corner)
+    for number, corner in enumerate(CORNERS):
+        for (name, vdd), points in sorted(table.items()):
+            if name != corner:
+                continue
+            points = sorted(points)
+            ax.plot([t for t, _ in points], [f for _, f in points], marker="o", ms=3, lw=1,
+                    color=f"C{number}", ls="-" if vdd < 3.3 else "--", label=f"{corner}, {vdd:g} V")
     for limit in (45, 55):
         ax.axhline(limit, color="grey", lw=0.6, ls="--")
     ax.set_xlabel("temperature (C)")
     ax.set_ylabel("-3 dB corner (MHz)")
     ax.set_ylim(44, 56)
-    ax.legend(fontsize=6)
+    ax.legend(fontsize=5, ncol=2)
     finish(fig, [ax], args.label, args.out)
+
+
+def transistor_hd3(path):
+    """{corner: [(MHz, HD3)]} from the table of scripts/sweep_table.py."""
+    table = {}
+    for row in read_table(path):
+        points = [(float(match.group(1)), float(value)) for name, value in row.items()
+                  if (match := re.fullmatch(r"hd3_(\d+)mhz_dbc", name))]
+        if not points:
+            raise ValueError(f"{path}: run {row['run']} has no HD3 columns")
+        table[row["run"]] = sorted(points)
+    return table
 
 
 def plot_hd3(args):
     sweeps = long_form(args.sweeps)
+    checks = transistor_hd3(args.transistors)
     fig, ax = plt.subplots(1, 3, figsize=(9, 3.2), dpi=100)
-    for corner in CORNERS:
+    for number, corner in enumerate(CORNERS):
+        if corner in checks:
+            ax[1].semilogx([f for f, _ in checks[corner]], [h for _, h in checks[corner]], ls="none",
+                           marker="x", ms=4, color=f"C{number}")
         if corner not in sweeps:
             continue
         figures = sweeps[corner]
+        color = f"C{CORNERS.index(corner)}"
         amplitude = series(figures, r"hd3_2mhz_([\d.]+)vpp_dbc")
-        ax[0].plot([a for a, _ in amplitude], [h for _, h in amplitude], marker="o", ms=3, lw=1, label=corner)
+        ax[0].plot([a for a, _ in amplitude], [h for _, h in amplitude], marker="o", ms=3, lw=1, color=color,
+                   label=corner)
         frequency = series(figures, r"hd3_(\d+)mhz_dbc")
-        ax[1].semilogx([f for f, _ in frequency], [h for _, h in frequency], marker="o", ms=3, lw=1, label=corner)
+        ax[1].semilogx([f for f, _ in frequency], [h for _, h in frequency], marker="o", ms=3, lw=1, color=color)
         level = series(figures, r"level_(\d+)mhz_vpp")
-        ax[2].semilogx([f for f, _ in level], [v for _, v in level], marker="o", ms=3, lw=1, label=corner)
+        ax[2].semilogx([f for f, _ in level], [v for _, v in level], marker="o", ms=3, lw=1, color=color)
+    for axis in ax[1:]:
+        axis.set_xticks([2, 5, 10, 20, 40])
+        axis.xaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+        axis.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     for axis in ax[:2]:
         axis.axhline(-50, color="grey", lw=0.6, ls="--")
     ax[0].set_xlabel("input at 2 MHz (Vpp differential)")
     ax[0].set_ylabel("HD3 (dBc)")
-    ax[1].set_xlabel("frequency of a 1.0 Vpp tone (MHz)")
+    ax[1].set_xlabel("1.0 Vpp tone (MHz); x: transistors, code 3")
     ax[1].set_ylabel("HD3 (dBc)")
     ax[2].set_xlabel("frequency (MHz)")
     ax[2].set_ylabel("input at 1 % THD (Vpp differential)")
@@ -122,7 +149,8 @@ def main(argv=None):
     temperature = kinds.add_parser("temperature")
     temperature.add_argument("table", type=pathlib.Path)
     hd3 = kinds.add_parser("hd3")
-    hd3.add_argument("sweeps", type=pathlib.Path)
+    hd3.add_argument("sweeps", type=pathlib.Path, help="table of scripts/model_table.py from make model-sweeps")
+    hd3.add_argument("transistors", type=pathlib.Path, help="table of scripts/sweep_table.py from make sweeps")
     noise = kinds.add_parser("noise")
     noise.add_argument("noise", type=pathlib.Path)
     for kind in (temperature, hd3, noise):

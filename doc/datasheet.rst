@@ -1,0 +1,530 @@
+JORF datasheet
+==============
+
+JORF is a fifth-order Butterworth low-pass filter with a 50 MHz -3 dB corner for the IF path
+of an FMCW radar receiver, placed between the mixer and the ADC. It is built in IHP SG13G2
+from two pseudo-differential cells of source-follower-coupled sg13_hv PMOS followers. The
+third-order cell holds the real pole and the Q = 0.618 pair, and the second-order cell the
+Q = 1.618 pair. A constant-gm bias on rppd resistors sets the followers' transconductance, so
+the corner depends on the resistors and capacitors, and a static 3-bit code trims every
+cap_cmim bank once at test. The filter contains no operational amplifier and no logic.
+
+Every figure below names the run that made it and says whether it comes from the
+transistors with the third-order cell as extracted from its layout (the other blocks as
+schematics with estimated wire loads), or from the Verilog-A model. The corners are tt
+(3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, -40 C), fast_hot (ff, bcs passives,
+3.6 V, 125 C), slow_bcs_hot (ss, bcs, 3.0 V, 125 C) and fast_wcs_hot (ff, wcs, 3.6 V,
+125 C). Rows that name supply and temperature ends run at -40 and 125 C and at 3.0 and 3.6 V
+at each corner.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 60
+
+   * - Pin
+     - Type
+     - Function
+   * - VDD
+     - supply
+     - 3.0 to 3.6 V analog rail
+   * - VSS
+     - ground
+     - ground and substrate
+   * - INP, INN
+     - analog in
+     - differential input, DC-coupled, common mode at VCMI; each pin is a follower gate
+   * - OUTP, OUTN
+     - analog out
+     - differential output into the ADC, 1 pF a pin, common mode 0.53 to 0.58 V below VDD
+   * - VCMI
+     - analog out
+     - input common-mode reference for the mixer's common-mode loop; no DC load
+   * - TRIM2, TRIM1, TRIM0
+     - static in
+     - trim code, binary, TRIM2 the most significant bit; VSS is 0 and VDD is 1, held for
+       the life of the part
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Min
+     - Max
+     - Unit
+   * - Supply VDD
+     - 3.0
+     - 3.6
+     - V
+   * - Junction temperature
+     - -40
+     - 125
+     - C
+   * - Source resistance, each input
+     -
+     - 200
+     - ohm
+   * - Load capacitance, each output
+     -
+     - 1
+     - pF
+
+Electrical characteristics
+--------------------------
+The trim code is chosen at 27 C and 3.3 V for each corner, as at test, and held across
+supply and temperature. Typical is tt at 3.3 V and 27 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 24 9 9 9 8 17
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - -3 dB corner after trim
+     - every corner and end
+     - 47.13
+     - 48.86
+     - 49.47
+     - MHz
+     - row corner_trimmed, CI
+   * - Passband peaking
+     - every corner and end
+     -
+     - 0.03
+     - 0.13
+     - dB
+     - row peaking, CI
+   * - DC gain
+     - step, every corner
+     - -0.18
+     - -0.12
+     - -0.11
+     - dB
+     - row function, CI
+   * - Rejection at 200 MHz
+     - every corner and end
+     - 59.6
+     - 60.3
+     -
+     - dB
+     - row rejection_200mhz, CI
+   * - Stop-band notch
+     - every corner
+     - NOTCH_MIN
+     - 275
+     - NOTCH_MAX
+     - MHz
+     - ac post, CI
+   * - Stop-band floor above the notch, to 1 GHz
+     - every corner
+     -
+     - -60.2
+     - FLOOR_MAX
+     - dB
+     - ac post, CI
+   * - HD3, 1.0 Vpp at 2 MHz
+     - every corner and end
+     -
+     - -69.5
+     - -57.6
+     - dBc
+     - row hd3, CI; typical from make sweeps
+   * - Output noise, 10 kHz to 50 MHz
+     - every corner
+     - 155
+     - 177
+     - 213
+     - uVrms
+     - row noise, CI
+   * - Input level at 1 % THD, 2 MHz
+     - every corner
+     - 1.63
+     - 2.05
+     - 2.29
+     - Vpp
+     - model, bench model
+   * - Dynamic range at 1 % THD
+     - every corner
+     - 68.8
+     - 72.0
+     - 73.8
+     - dB
+     - model level over transistor noise, bench model
+   * - In-band IIP3, 1.9 and 2.1 MHz
+     - 0.15 V 0-pk a tone
+     - 30.3
+     - 34.5
+     - 35.3
+     - dBm
+     - model, make model-sweeps
+   * - IIP3, 19 and 21 MHz
+     - 0.15 V 0-pk a tone
+     - 7.7
+     - 9.6
+     - 12.5
+     - dBm
+     - model, make model-sweeps
+   * - Step overshoot
+     - codes 0 and 7
+     -
+     - 11.7
+     - 14.1
+     - %
+     - row stability, CI
+   * - Bias start-up
+     - 1 us ramp, every end
+     -
+     - 0.05
+     - 0.07
+     - us
+     - row startup, CI
+   * - Output offset
+     - mean +-3 sigma, 30 samples, tt
+     - -11.3
+     -
+     - 9.2
+     - mV
+     - own row offset, CI
+   * - Supply power
+     - tt, 3.3 V, 27 C
+     -
+     - 3.26
+     -
+     - mW
+     - row power, CI
+   * - Supply power
+     - every corner and supply
+     - 2.20
+     -
+     - 5.42
+     - mW
+     - make power-corners
+
+IIP3 is given in dBm into 50 ohm of the source's differential amplitude, as the dissertation
+"Power-Efficient and Scalable Sub-Micron Analog Circuits" quotes it in its Table 3.1. The
+transistor runs of the same tone pairs read 0.7 to 1.3 dB lower (doc/model_sweeps.csv). The
+offset, HD2 over mismatch (-86 dBc at worst of 10 samples) and the spread of the untrimmed
+corner (sigma/mean 0.035 over 30 samples, which the trim covers) are the project's own rows.
+
+Trim
+----
+Each code adds binary-weighted units to all five capacitors of both cells at once, so the
+poles scale together and Q holds (at most 2.0 % change of either pair's Q over the codes at
+tt, own row pole_q). Code 3 is nominal. The corners at tt come from the ac bench
+(``signoff sim signoff/jorf.toml ac --corner tt``, extracted stage 3).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - Corner at tt (MHz)
+     - 58.68
+     - 54.82
+     - 51.43
+     - 48.86
+     - 46.17
+     - 43.85
+     - 42.00
+     - 40.21
+
+The code that the trim bench picks is 3 at tt, 0 at slow_cold and fast_wcs_hot, and 7 at
+fast_hot and slow_bcs_hot, so those four corners use the ends of the range. Their corners at
+27 C and 3.3 V are 47.9 MHz (slow_cold), 48.2 MHz (fast_wcs_hot), 49.2 MHz (fast_hot) and
+48.9 MHz (slow_bcs_hot), all inside the specification's 45 to 55 MHz.
+
+.. image:: ac_codes.png
+   :width: 480
+
+.. image:: corner_temperature.png
+   :width: 420
+
+The second plot gives the trimmed corner from -40 to 125 C at each corner, at 3.0 and 3.6 V,
+with the code picked at 27 C and 3.3 V and held (``make trim-temperature``,
+doc/trim_temperature.csv, extracted stage 3).
+
+Common-mode levels
+------------------
+VCMI is the centre of the input common-mode window, made by replica stacks of the followers,
+so it moves with process, supply and temperature. The mixer's common-mode loop must take VCMI
+as its reference. The output common mode sits 0.53 to 0.58 V below VDD. The input range is the
+offset from VCMI over which every signal-path device keeps VDS above vdss with a 1.0 Vpp
+differential signal on top (inputs at the common mode +-0.25 V), at code 3 (``make cmrange``,
+doc/cmrange.csv, extracted stage 3). At every point headroom, not HD3, sets both edges. The
+low edge is stage-3 M1 and the high edge stage-2 M2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDD (V)
+     - VCMI (V)
+     - Output common mode (V)
+     - Input range about VCMI (mV)
+   * - tt, 27 C
+     - 3.0 / 3.3 / 3.6
+     - 0.877 / 1.172 / 1.469
+     - 2.445 / 2.741 / 3.037
+     - -150 to +125
+   * - slow_cold, -40 C
+     - 3.0 / 3.6
+     - 0.703 / 1.293
+     - 2.445 / 3.036
+     - -200 to +150
+   * - fast_hot, 125 C
+     - 3.0 / 3.6
+     - 1.069 / 1.660
+     - 2.423 / 3.016
+     - -100 to +75 / -75 to +100
+   * - slow_bcs_hot, 125 C
+     - 3.0 / 3.6
+     - 0.697 / 1.285
+     - 2.337 / 2.927
+     - -200 to +175 / -175 to +175
+   * - fast_wcs_hot, 125 C
+     - 3.0 / 3.6
+     - 1.199 / 1.791
+     - 2.473 / 3.066
+     - -50 to +50
+
+The edges are found to 25 mV. With the full 1.0 Vpp signal, the window is narrowest at
+fast_wcs_hot, where the input common mode must stay within 50 mV of VCMI. HD3 at VCMI ranges
+from -70 dBc (tt, 3.0 V) to -57 dBc (fast_wcs_hot, 3.6 V).
+
+Large-signal limits
+-------------------
+The followers carry the capacitor currents, so a tone near the corner can cut M1 off, and
+at low frequency the output swing takes M1 into triode. The largest input falls with
+frequency to a minimum near 30 MHz, where the output still passes most of the tone. The
+model's 1 % THD level (``make model-sweeps``, doc/model_sweeps.csv) is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frequency (MHz)
+     - 2
+     - 5
+     - 10
+     - 15
+     - 20
+     - 30
+     - 40
+   * - Least input at 1 % THD, over the corners (Vpp)
+     - 1.63
+     - 1.47
+     - 0.70
+     - 0.57
+     - 0.41
+     - 0.34
+     - 0.51
+   * - At tt (Vpp)
+     - 2.05
+     - 1.74
+     - 0.83
+     - 0.68
+     - 0.41
+     - 0.37
+     - 0.64
+
+The transistors agree on the shape. With a 1.0 Vpp tone at code 3 they read HD3 of -51 dBc at
+5 MHz, -40 dBc at 10 MHz and -24 dBc at 20 MHz at tt, and -42, -32 and -24 dBc at slow_cold
+(``make sweeps``, doc/sweeps.csv). The strong returns of an FMCW receiver lie at low beat
+frequencies, where the full 1.0 Vpp holds at every corner.
+
+A blocker at 200 MHz is attenuated by 60 dB but still drives the first followers. The gain of
+a small 2 MHz tone moves by no more than 0.1 dB under a 200 MHz blocker of up to 0.75 Vpp
+differential at tt, slow_cold, fast_hot and slow_bcs_hot, and 0.5 Vpp at fast_wcs_hot
+(``make sweeps``).
+
+.. image:: hd3_model.png
+   :width: 640
+
+The plot gives the model's HD3 against amplitude at 2 MHz, HD3 of a 1.0 Vpp tone against
+frequency, and the 1 % THD level against frequency, at each corner.
+
+Power
+-----
+Power includes the bias and the common-mode reference (``make power-corners``, doc/power.csv,
+from the power bench at each corner's own temperature).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 3.0 V
+     - 3.3 V
+     - 3.6 V
+   * - tt, 27 C
+     - 2.96 mW
+     - 3.26 mW
+     - 3.57 mW
+   * - slow_cold, -40 C
+     - 2.20 mW
+     - 2.43 mW
+     - 2.66 mW
+   * - fast_hot, 125 C
+     - 4.26 mW
+     - 4.70 mW
+     - 5.13 mW
+   * - slow_bcs_hot, 125 C
+     - 4.49 mW
+     - 4.96 mW
+     - 5.42 mW
+   * - fast_wcs_hot, 125 C
+     - 3.19 mW
+     - 3.51 mW
+     - 3.84 mW
+
+The power row of the specification (at most 5.5 mW) holds at tt, 3.3 V and 27 C. The current
+follows the constant-gm bias, which rises with temperature and with low-resistance passives.
+
+Noise
+-----
+
+.. image:: noise_density.png
+   :width: 420
+
+The plot gives the differential output noise density at tt (noise bench, ``make plots``).
+The largest shares of the 177 uVrms at tt are stage-1 M3, stage-1 M2, stage-2 M1 and the
+stage-1 IB2 resistors, 44 to 53 uVrms a half each. The trim switches give 6.5 uVrms in all.
+
+Model
+-----
+The Verilog-A model (model/jorf_half.va, compiled by OpenVAF) is one half of a cell, written
+in increments about its operating point. Each follower is a transconductance with quadratic
+and cubic terms, cut off smoothly at its bias current and taken into a square-law triode
+below its vdss. It has its output conductance (M1's with the curvature of its drain), the
+current sources' output conductances, the capacitance between every pair of nodes in both
+directions, each node's capacitance to ground, and each bank's switched part through its
+switches' on-resistance. The model bench takes every parameter from ngspice runs of the
+positive half of both cells at the run's corner, with the third-order cell extracted. Its
+nets are held at the whole filter's operating point. The conductances and capacitances come
+from the admittances at 100 kHz and 10 MHz, the curvature from DC sweeps of each gate, and
+the bias and triode limits from the schematic's operating point, whose DC is that of the
+drawn cell. No factor is fitted to the response.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Corner error at codes 0, picked, 7 (%)
+     - 1 % THD level (Vpp)
+     - Transistor THD there (%)
+     - Output noise (uVrms)
+     - Dynamic range (dB)
+   * - tt
+     - 3
+     - +0.40, +0.33, +0.21
+     - 2.05
+     - 1.02
+     - 177
+     - 72.0
+   * - slow_cold
+     - 0
+     - +0.34, +0.34, +0.21
+     - 2.20
+     - 1.26
+     - 155
+     - 73.8
+   * - fast_hot
+     - 7
+     - +0.31, +0.26, +0.26
+     - 1.79
+     - 1.09
+     - 204
+     - 69.5
+   * - slow_bcs_hot
+     - 7
+     - +0.29, +0.21, +0.21
+     - 2.29
+     - 1.05
+     - 213
+     - 71.3
+   * - fast_wcs_hot
+     - 0
+     - +0.31, +0.31, +0.21
+     - 1.63
+     - 0.87
+     - 202
+     - 68.8
+
+The figures come from bench model at each corner (``make model-sweeps``, doc/model.csv,
+also run in CI). The dynamic range divides the model's output at its 1 % THD level, as rms,
+by the transistors' integrated output noise at the same corner. The model reads HD3 of a
+1.0 Vpp tone at 2 MHz 3 to 11 dB lower than the transistors, because its triode share is
+flat above vdss where PSP's current already bends, so it is not used for HD3 near 1 Vpp.
+
+Figure of merit
+---------------
+The dissertation "Power-Efficient and Scalable Sub-Micron Analog Circuits", section 3.4,
+defines FoM_DR = DR + 10 log10(f_BW / (P_tot / N)), with the bandwidth in Hz, the power in W
+and N poles. At tt, with DR 72.0 dB, f_BW 48.86 MHz, P_tot 3.26 mW and N = 5, JORF reads
+180.8 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Filter
+     - Process
+     - Order
+     - Bandwidth (MHz)
+     - Power (mW)
+     - DR (dB)
+     - FoM_DR (dB)
+   * - JORF, tt (model DR, transistor noise and power)
+     - SG13G2
+     - 5
+     - 48.9
+     - 3.26
+     - 72.0
+     - 180.8
+   * - Table 3.1, this work of the dissertation
+     - 0.18 um
+     - 5
+     - 20
+     - 0.65
+     - 76.8
+     - 188.7
+   * - Table 3.1, the other filters compared there
+     - 0.18 um to 65 nm
+     - 3 to 7
+     - 0.4 to 33
+     - 0.62 to 19.1
+     - 63 to 80.8
+     - 164.4 to 185.8
+
+JORF spends more power per pole for its bandwidth than the dissertation's filter, because its
+followers run at 60 uA for a 3.0 V rail and 125 C, and the constant-gm bias keeps gm at the
+hot corner. Its dynamic range is set by M1 reaching triode, as the model and the transistors
+agree.
+
+Layout
+------
+
+.. image:: jorf_stage3_layout.png
+   :width: 320
+
+The third-order cell is drawn (147 um x 354 um) and signed off by ``signoff run
+signoff/jorf_stage3.toml`` with zero DRC violations and an LVS match. doc/layout.rst gives the
+floorplan and the extracted node loads. The n-well junction capacitance is absent from the
+extraction, and the stage3 bench adds an estimate, which moves the filter's corner by 0.1 %
+at tt.

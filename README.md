@@ -77,8 +77,8 @@ doc/design_notes.rst.
 | stability | at most 18 % | 17.0 % | 11.7 % | 14.1 % | slow_bcs_hot |
 | startup | at most 5 us | 0.17 us | 0.05 us | 0.07 us | slow_cold |
 | peaking_mismatch | at most 1 dB | 0.047 dB | 0.032 dB | | tt, 10 samples |
-| model_corner | at most 3 % | open | open | | the model is not built |
-| dynamic_range (stretch) | at least 66 dB | open | open | | the model is not built |
+| model_corner | at most 3 % | open | 0.40 % | 0.40 % | tt, code 0 (codes 0, 7 and the picked code judged) |
+| dynamic_range (stretch) | at least 66 dB | open | 72.0 dB | 68.8 dB | fast_wcs_hot |
 
 The project's own rows, from the reviews (doc/design_review.rst):
 
@@ -102,11 +102,15 @@ fault fails LVS.
 The crossings of MOS and passive corners are recorded in doc/crossings.rst, and the layout in
 doc/layout.rst.
 
+The datasheet, doc/datasheet.rst, gives the electrical characteristics with the run behind
+each figure, the trim table, the common-mode levels and range, the large-signal limits against
+frequency, the blocker limit, power at every corner, the model's agreement and the figure of
+merit, with the plots that `make plots` draws.
+
 ![Response of the eight trim codes at tt](doc/ac_codes.png)
 
 The plot is made by `make plots` (scripts/plot_ac.py) from the ac bench at tt with the
-extracted stage 3. The large-signal sweeps in doc/sweeps.csv (`make sweeps`) are still those
-of the first cut's schematic, and are to be run again with the model.
+extracted stage 3.
 
 ## Use
 
