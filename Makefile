@@ -33,7 +33,7 @@ sizes:
 
 # the main job at the typical corner
 sim: setup
-	signoff sim $(CONFIG) ac --corner tt
+	signoff sim $(CONFIG) ac --corner tt --samples 0
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -120,19 +120,19 @@ supply and temperature. Typical is tt at 3.3 V and 27 C.
      - dB
      - row rejection_200mhz, CI
    * - Stop-band notch
-     - every corner
-     - NOTCH_MIN
+     - every corner and end
+     - 255
      - 275
-     - NOTCH_MAX
+     - 294
      - MHz
-     - ac post, CI
+     - trim bench, CI
    * - Stop-band floor above the notch, to 1 GHz
-     - every corner
+     - every corner and end
      -
      - -60.2
-     - FLOOR_MAX
+     - -56.9
      - dB
-     - ac post, CI
+     - trim bench, CI
    * - HD3, 1.0 Vpp at 2 MHz
      - every corner and end
      -
@@ -210,6 +210,12 @@ supply and temperature. Typical is tt at 3.3 V and 27 C.
      - 5.42
      - mW
      - make power-corners
+
+The notch comes from the first followers' gate-source capacitance, which carries the input
+forward to their sources (the dissertation "Power-Efficient and Scalable Sub-Micron Analog
+Circuits", section 3.2.6). Above it the response flattens into a floor 57 to 63 dB down, which
+an ADC sampling at a few hundred MS/s sees in its alias band. The trim bench prints both at
+every corner from the picked code's response, at 3.0 and 3.6 V and -40 and 125 C.
 
 IIP3 is given in dBm into 50 ohm of the source's differential amplitude, as the dissertation
 "Power-Efficient and Scalable Sub-Micron Analog Circuits" quotes it in its Table 3.1. The
@@ -402,9 +408,12 @@ Noise
 .. image:: noise_density.png
    :width: 420
 
-The plot gives the differential output noise density at tt (noise bench, ``make plots``).
-The largest shares of the 177 uVrms at tt are stage-1 M3, stage-1 M2, stage-2 M1 and the
-stage-1 IB2 resistors, 44 to 53 uVrms a half each. The trim switches give 6.5 uVrms in all.
+The plot gives the differential output noise density at tt (noise bench, ``make plots``),
+with the peak near the corner that the Q = 1.6 pair makes. Of the 177 uVrms at tt, the
+largest single shares are stage-2 M1 (49 uVrms a half) and stage-2 M2 (22 uVrms a half).
+The extracted stage 3 lists its followers finger by finger, at up to 25 uVrms a finger.
+Stage 2's trim switches give 3.5 uVrms in all, and stage 3's lose their names in the
+extraction.
 
 Model
 -----

@@ -197,7 +197,7 @@ Model fault too weak as one IB1 unit left out
 The model takes every parameter from the positive halves, so a slip in one half shows as a
 difference between the model and the transistors, whose differential response averages the
 halves. Leaving out one of the six IB1 units of stage 2's negative half, the first planted
-slip tried, moved the transistors' corner by only 1.1 to 2.2 % at tt (picked code 2), so the
-model error stayed inside the 3 % of model_corner and the fault was not caught. The planted
+slip tried, raised the model error at tt only to 1.4 to 2.4 % (codes 0, 2 and 7, code 2
+picked), because the averaging of the halves halves the shift, so the fault was not caught. The planted
 slip is now a transposed length of the negative half's fixed C1 in stage 2 (32.66 um for
-23.66 um), which moves the differential corner by 5 to 7 % at every code.
+23.66 um). At tt it takes the model error at codes 0, 1 (now picked) and 7 to 7.8, 7.2 and 5.3 %.

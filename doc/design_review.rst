@@ -65,8 +65,8 @@ in the project's terms. Results are from ``signoff run signoff/jorf.toml`` and
      - M1 carries the C1 current, so full-scale tones near the corner and a 200 MHz
        blocker cut it off.
      - no row fails; datasheet and model
-     - The datasheet is to state the largest input against frequency and a blocker limit,
-       and the model is to carry the current and headroom limits.
+     - The datasheet states the largest input against frequency and a blocker limit, and
+       the model carries the current and headroom limits.
      - ``make sweeps`` (bench sweep, code 3, transistors, doc/sweeps.csv) at the five corners
        and at fast_hot, -40 C. A 1.0 Vpp tone reads HD3 of -24 dBc at 20 MHz at tt and
        -21 dBc at fast_hot, -40 C. The gain of a 2 MHz tone moves by no more than 0.1 dB
@@ -142,8 +142,8 @@ doc/crossings.rst), unless stated otherwise.
      - Full-scale tones above a few MHz compress the filter, because the follower bias
        current falls short of the peak capacitor current.
      - no row fails, datasheet
-     - The datasheet is to give the largest input against frequency, and the model is to
-       carry the bias-current limit.
+     - The datasheet gives the largest input against frequency, and the model carries
+       the bias-current limit.
      - The model's 1 % THD level at 2 MHz (bench model, every corner in CI) is 1.63 to
        2.29 Vpp, and one transistor transient at that level reads 0.87 to 1.26 % THD. Against
        frequency the level falls to 0.34 to 0.52 Vpp near 30 MHz (``make model-sweeps``), in
@@ -154,7 +154,7 @@ doc/crossings.rst), unless stated otherwise.
      - The stop band flattens near -55 dB above 300 MHz as M1's gate-source capacitance
        carries the input forward.
      - no row fails, datasheet
-     - The datasheet is to state the floor and the notch frequency.
+     - The datasheet states the floor and the notch frequency.
      - The ac post prints the notch and the floor above it at every corner in CI: at tt the
        notch lies at 275 MHz, 87 dB down, and the floor is -60.2 dB at 944 MHz. The
        datasheet states both at every corner.
@@ -162,7 +162,7 @@ doc/crossings.rst), unless stated otherwise.
      - VCMI and the output common mode move with process and supply, and no run shows how far
        a mixer's common-mode loop may miss VCMI.
      - no row fails, integration
-     - The datasheet is to give both levels and the input common-mode range around VCMI.
+     - The datasheet gives both levels and the input common-mode range around VCMI.
      - ``make cmrange`` (bench cmrange, doc/cmrange.csv) steps the input common mode about
        VCMI at every corner and supply end with a 1.0 Vpp signal on top. VCMI is 0.70 to
        1.79 V and the output common mode 0.53 to 0.58 V below VDD. Headroom sets both edges

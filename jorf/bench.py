@@ -300,9 +300,12 @@ def main(argv=None):
             folder = run_deck("ac.sp", workdir / "held", temp, vdd, code)
             data = measure.read_wrdata(folder / f"ac_code{code}.txt", complex_vectors=("vout",))
             freq, h = data["frequency"], data["vout"]
+            stop = measure.stop_band(freq, h)
             figures += [("f3db_mhz", measure.f3db(freq, h) / 1e6),
                         ("peaking_db", measure.peaking_db(freq, h)),
-                        ("rejection_db", measure.rejection_db(freq, h, at=post.REJECTION_HZ))]
+                        ("rejection_db", measure.rejection_db(freq, h, at=post.REJECTION_HZ)),
+                        ("notch_mhz", stop["notch_hz"] / 1e6), ("notch_db", stop["notch_db"]),
+                        ("floor_db", stop["floor_db"]), ("floor_mhz", stop["floor_hz"] / 1e6)]
         elif args.kind == "stage3":
             folder = run_deck("ac.sp", workdir / "held", temp, vdd, code)
             data = measure.read_wrdata(folder / f"poles_code{code}.txt", complex_vectors=("vout", "vmid"))

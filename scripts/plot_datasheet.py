@@ -137,7 +137,9 @@ def plot_noise(args):
     freq = data["frequency"]
     fig, ax = plt.subplots(figsize=(5, 3.2), dpi=100)
     ax.loglog(freq / 1e6, data["onoise"] * 1e9, lw=1)
-    ax.set_xlim(0.01, 1000)
+    ax.set_xlim(freq[0] / 1e6, freq[-1] / 1e6)
+    ax.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    ax.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     ax.set_xlabel("frequency (MHz)")
     ax.set_ylabel("output noise (nV/rtHz, differential)")
     finish(fig, [ax], args.label, args.out)
