@@ -115,10 +115,10 @@ supply and temperature. Typical is tt at 3.3 V and 27 C.
    * - Rejection at 200 MHz
      - every corner and end
      - 59.6
-     - 60.3
+     - 60.5
      -
      - dB
-     - row rejection_200mhz, CI
+     - row rejection_200mhz, CI; typical from the ac bench
    * - Stop-band notch
      - every corner and end
      - 255
@@ -221,7 +221,7 @@ IIP3 is given in dBm into 50 ohm of the source's differential amplitude, as the 
 "Power-Efficient and Scalable Sub-Micron Analog Circuits" quotes it in its Table 3.1. The
 transistor runs of the same tone pairs read 0.7 to 1.3 dB lower (doc/model_sweeps.csv). The
 offset, HD2 over mismatch (-86 dBc at worst of 10 samples) and the spread of the untrimmed
-corner (sigma/mean 0.035 over 30 samples, which the trim covers) are the project's own rows.
+corner (sigma/mean 0.035 over 30 samples, which the trim absorbs) are the project's own rows.
 
 Trim
 ----
@@ -479,8 +479,10 @@ drawn cell. No factor is fitted to the response.
 The figures come from bench model at each corner (``make model-sweeps``, doc/model.csv,
 also run in CI). The dynamic range divides the model's output at its 1 % THD level, as rms,
 by the transistors' integrated output noise at the same corner. The model reads HD3 of a
-1.0 Vpp tone at 2 MHz 3 to 11 dB lower than the transistors, because its triode share is
-flat above vdss where PSP's current already bends, so it is not used for HD3 near 1 Vpp.
+1.0 Vpp tone at 2 MHz 3 to 7 dB lower than the transistors of ``make sweeps`` (code 3 there,
+the picked code in the model). Its triode share is flat above vdss and only M1's output
+conductance carries curvature, which is the likely cause, so the datasheet takes HD3 near
+1 Vpp from the transistors.
 
 Figure of merit
 ---------------
@@ -497,13 +499,15 @@ and N poles. At tt, with DR 72.0 dB, f_BW 48.86 MHz, P_tot 3.26 mW and N = 5, JO
      - Order
      - Bandwidth (MHz)
      - Power (mW)
+     - In-band IIP3 (dBm)
      - DR (dB)
      - FoM_DR (dB)
-   * - JORF, tt (model DR, transistor noise and power)
+   * - JORF, tt (model DR and IIP3, transistor noise and power)
      - SG13G2
      - 5
      - 48.9
      - 3.26
+     - 34.5
      - 72.0
      - 180.8
    * - Table 3.1, this work of the dissertation
@@ -511,6 +515,7 @@ and N poles. At tt, with DR 72.0 dB, f_BW 48.86 MHz, P_tot 3.26 mW and N = 5, JO
      - 5
      - 20
      - 0.65
+     - 28.8
      - 76.8
      - 188.7
    * - Table 3.1, the other filters compared there
@@ -518,6 +523,7 @@ and N poles. At tt, with DR 72.0 dB, f_BW 48.86 MHz, P_tot 3.26 mW and N = 5, JO
      - 3 to 7
      - 0.4 to 33
      - 0.62 to 19.1
+     - 16 to 29.1
      - 63 to 80.8
      - 164.4 to 185.8
 

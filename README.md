@@ -130,14 +130,16 @@ A row of signoff/pending under which a check fails turns the verdict into SIGNOF
 | `make signoff` | `signoff run` on every configuration in signoff/ |
 | `make crossings` | the shortest benches at ten crossings of MOS and passive corners, into doc/crossings.csv (about 30 minutes) |
 | `make sweeps` | transistor HD3 of a 1.0 Vpp tone from 2 to 40 MHz and the 200 MHz blocker steps at every corner, into doc/sweeps.csv (about 25 minutes) |
-| `make cmrange` | the input common-mode range around VCMI and the common-mode levels at every corner and supply end, into doc/cmrange.csv |
+| `make cmrange` | the input common-mode range around VCMI and the common-mode levels at every corner and supply end, into doc/cmrange.csv (about 40 minutes) |
 | `make model-sweeps` | the model bench and the model's large-signal sweeps with their transistor check points at every corner, into doc/model.csv and doc/model_sweeps.csv (about 15 minutes) |
 | `make trim-temperature` | the trimmed corner from -40 to 125 C at every corner, into doc/trim_temperature.csv |
 | `make power-corners` | supply power at every corner and supply, into doc/power.csv |
 | `make plots` | the datasheet's plots from the tables in doc/, the noise run at tt and the layout |
 
-`.ci/run` installs the Python packages, builds the tables and the layout, runs the pytest
-cases, prints signoff/pending and runs `signoff run` on both configurations.
+`.ci/run` installs the Python packages, builds the tables, the model and the layout, runs the
+pytest cases, prints signoff/pending and runs `signoff run` on both configurations. In a clean
+clone with an empty HOME it took 25 minutes on 8 cores with nothing else running, of which
+signoff/jorf.toml's rows took 13.4 minutes and its three planted faults 7.7 minutes.
 
 ## Open items
 
