@@ -201,3 +201,20 @@ slip tried, raised the model error at tt only to 1.4 to 2.4 % (codes 0, 2 and 7,
 picked), because the averaging of the halves halves the shift, so the fault was not caught. The planted
 slip is now a transposed length of the negative half's fixed C1 in stage 2 (32.66 um for
 23.66 um). At tt it takes the model error at codes 0, 1 (now picked) and 7 to 7.8, 7.2 and 5.3 %.
+
+Model IIP3 high without M1's drain curvature
+--------------------------------------------
+With only the gate curvature of each follower, the model read in-band IM3 of -86.7 dBc at tt
+for two 0.15 V tones at 1.9 and 2.1 MHz, against -79.7 dBc on the transistors, an IIP3 3.5 dB
+too high. M1's VSD follows the output while its drain on X stays nearly still, so its output
+conductance is swept by the full signal. The x sweep of the held block already gives M1's
+current against its drain, and its quadratic and cubic terms now enter the model. IM3 reads
+-81.9 dBc at tt, and the model's IIP3 lies 0.7 to 1.3 dB above the transistors' at every
+corner (``make model-sweeps``).
+
+Two-tone measurement on the spacing
+-----------------------------------
+The first ``make model-sweeps`` stopped at its two-tone step with "the tones are not whole
+multiples of their spacing": 1.9 and 2.1 MHz are 0.2 MHz apart but share a period of 10 us
+only. The measurement now takes the largest frequency of which both tones are multiples
+(0.1 MHz for this pair) and analyses one such period, and a test checks both pairs.
