@@ -279,3 +279,43 @@ def test_iip3():
     assert model.iip3_dbm(0.15, -70.0) == pytest.approx(28.52, abs=0.01)
     with pytest.raises(ValueError):
         model.iip3_dbm(0.15, 5.0)
+
+
+def bank_y(capacitance, resistance, fixed=3.8e-12):
+    """Y of a half whose x-out pair holds FIXED plus a bank of CAPACITANCE behind RESISTANCE."""
+    y = known_y()
+    for k, f in enumerate(FREQ):
+        omega = 2 * math.pi * f
+        bank = 1j * omega * capacitance / (1 + 1j * omega * resistance * capacitance)
+        x, o = model.PORTS.index("x"), model.PORTS.index("out")
+        y[k, x, x] += bank
+        y[k, o, o] += bank
+        y[k, x, o] -= bank
+        y[k, o, x] -= bank
+    return y
+
+
+def test_banks_series_resistance():
+    # 2 pF behind 150 ohm, as stage 3's C1 bank at code 7 and 125 C
+    params = model.banks(FREQ, bank_y(2e-12, 150.0), (FREQ, bank_y(0.0, 1.0)))
+    assert params["cb1"] == pytest.approx(2e-12, rel=1e-3)
+    assert params["rb1"] == pytest.approx(150.0, rel=2e-3)
+    assert params["cb2"] == 0.0 and params["cb3"] == 0.0
+
+
+def test_banks_at_code_zero_is_empty():
+    params = model.banks(FREQ, bank_y(0.0, 1.0), (FREQ, bank_y(0.0, 1.0)))
+    assert (params["cb1"], params["cb2"], params["cb3"]) == (0.0, 0.0, 0.0)
+
+
+def test_banks_refuses_negative_loss():
+    y = bank_y(2e-12, 150.0)
+    x, o = model.PORTS.index("x"), model.PORTS.index("out")
+    y[-1, x, o] += 1e-5
+    with pytest.raises(ValueError):
+        model.banks(FREQ, y, (FREQ, bank_y(0.0, 1.0)))
+
+
+def test_banks_refuses_other_frequencies():
+    with pytest.raises(ValueError):
+        model.banks(FREQ, bank_y(2e-12, 150.0), (FREQ * 2, bank_y(0.0, 1.0)))
