@@ -22,6 +22,12 @@ def environment(name):
     return value
 
 
+def run_conditions():
+    """The run's folder, temperature and supply, as signoff sets them for a command."""
+    return (pathlib.Path(environment("SIGNOFF_DIR")), float(environment("SIGNOFF_TEMP")),
+            float(environment("SIGNOFF_VDD")))
+
+
 def spiceinit():
     kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck"]
@@ -284,9 +290,7 @@ def main(argv=None):
     parser.add_argument("kind", choices=["trim", "stage3", "hd3", "noise", "headroom", "model", "model_sweeps"])
     args = parser.parse_args(argv)
     try:
-        workdir = pathlib.Path(environment("SIGNOFF_DIR"))
-        temp = float(environment("SIGNOFF_TEMP"))
-        vdd = float(environment("SIGNOFF_VDD"))
+        workdir, temp, vdd = run_conditions()
         if args.kind == "headroom":
             post.emit(headroom(workdir, temp, vdd))
             return 0

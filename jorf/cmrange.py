@@ -199,9 +199,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m jorf.cmrange")
     parser.parse_args(argv)
     try:
-        workdir = pathlib.Path(bench.environment("SIGNOFF_DIR"))
-        temp = float(bench.environment("SIGNOFF_TEMP"))
-        vdd = float(bench.environment("SIGNOFF_VDD"))
+        workdir, temp, vdd = bench.run_conditions()
         levels, results = sweep(workdir, temp, vdd)
         post.emit(figures(temp, vdd, levels, results))
     except (RuntimeError, ValueError, OSError, subprocess.TimeoutExpired) as error:
