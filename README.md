@@ -62,7 +62,9 @@ schematics. It runs at tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs), fast
 125 C) and fast_wcs_hot (ff, wcs, 3.6 V, 125 C). Rows with supply and temperature ends run at
 -40 and 125 C on 3.0 and 3.6 V at each corner. The first-cut column is the worst figure of the
 first cut's sign-off run on the schematics at its three corners, before the changes in
-doc/design_notes.rst.
+doc/design_notes.rst. The rows model_corner and dynamic_range come from the model: the first
+compares the Verilog-A model's corner with the transistors' (extracted stage 3), and the
+second divides the model's output at 1 % THD by the transistors' integrated noise.
 
 | Row | Limit | First cut, schematic, worst | tt, extracted stage 3 | Worst, extracted stage 3 | Where |
 |---|---|---|---|---|---|
@@ -138,8 +140,8 @@ A row of signoff/pending under which a check fails turns the verdict into SIGNOF
 
 `.ci/run` installs the Python packages, builds the tables, the model and the layout, runs the
 pytest cases, prints signoff/pending and runs `signoff run` on both configurations. In a clean
-clone with an empty HOME it took 25 minutes on 8 cores with nothing else running, of which
-signoff/jorf.toml's rows took 13.4 minutes and its three planted faults 7.7 minutes.
+clone with an empty HOME it took 22 minutes on 8 cores with nothing else running, of which
+signoff/jorf.toml's rows took 12.4 minutes and its three planted faults 6.5 minutes.
 
 ## Open items
 
