@@ -2,7 +2,8 @@
 vtrim0 trim0 0 {vdd*(code%2)}
 vtrim1 trim1 0 {vdd*(floor(code/2)%2)}
 vtrim2 trim2 0 {vdd*(floor(code/4)%2)}
-xdut vdd 0 inp inn outp outn vcmi trim0 trim1 trim2 jorf
+vtrim3 trim3 0 {vdd*(floor(code/8)%2)}
+xdut vdd 0 inp inn outp outn vcmi trim0 trim1 trim2 trim3 jorf
 cadcp outp 0 1p
 cadcn outn 0 1p
 

@@ -8,6 +8,7 @@ from dataclasses import dataclass
 import gdstk
 
 import devices
+from banks import BANKS, PLATES
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PCELLS = ROOT / "build/gds/pcells"
@@ -24,10 +25,12 @@ class Capacitor:
     bank_bottom: str
 
 
+# unit rows in each quadrant; C3 stays narrow enough for the block's terminals to pass beside it
+ROWS = {"c1": 4, "c2": 3, "c3": 3}
 CAPACITORS = {
-    "c1": Capacitor(side=13.32, fixed=11, bank=(1, 2, 4), rows=3, top="X", fixed_bottom="OUT", bank_bottom="C1"),
-    "c2": Capacitor(side=6.89, fixed=12, bank=(1, 2, 4), rows=2, top="OUT", fixed_bottom="VSS", bank_bottom="C2"),
-    "c3": Capacitor(side=4.97, fixed=7, bank=(1, 2, 4), rows=2, top="Y", fixed_bottom="VSS", bank_bottom="C3"),
+    name: Capacitor(side=bank.side, fixed=bank.fixed, bank=bank.bits, rows=ROWS[name], top=PLATES[name][0],
+                    fixed_bottom=PLATES[name][1], bank_bottom=name.upper())
+    for name, bank in BANKS.items()
 }
 
 METAL3, VIA3, METAL4, VIA4, METAL5 = (30, 0), (49, 0), (50, 0), (66, 0), (67, 0)

@@ -7,6 +7,8 @@ import sys
 
 import gdstk
 
+from banks import BANKS, SWITCH_LENGTH
+
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent
 GRID = 0.005
@@ -21,17 +23,21 @@ SINK_RESISTOR = {"w": 1.0, "l": 29.0}
 SOURCE_UNITS = 15
 SOURCE = {"w": 9.0, "l": 0.45, "ng": 2}
 SOURCE_RESISTOR = {"w": 1.0, "l": 77.0}
-SWITCH_WIDTH = {1: 16.0, 2: 6.3, 3: 2.3}
-SWITCH_FINGERS = {1: 4, 2: 2, 3: 1}
-TRIM_UNITS = (1, 2, 4)
+SWITCH_WIDTH = {kind: BANKS[f"c{kind}"].switch_width for kind in (1, 2, 3)}
+SWITCH_FINGERS = {kind: BANKS[f"c{kind}"].switch_fingers for kind in (1, 2, 3)}
+TRIM_UNITS = {kind: BANKS[f"c{kind}"].bits for kind in (1, 2, 3)}
+BITS = len(TRIM_UNITS[1])
+assert all(len(units) == BITS for units in TRIM_UNITS.values()), "every bank takes the same trim code"
 
-# top edge of the left half: the terminals beside the C3 array, from the edge inwards, and the order of
-# the Metal3 jogs that lead to them, lowest first (a jog must clear the trunks that start left of it)
-OUTER_TERMINALS = ["VSS", "C11", "X", "C10", "OUT", "C12", "C22", "C21", "C20"]
-JOGS = ["C22", "C21", "C20", "C12", "C11", "C10", "X", "OUT"]
-# (switch kind, bit, x of the drain's riser)
-SWITCH_DRAINS = [(1, 0, -9.0), (1, 1, -10.5), (1, 2, -12.0), (3, 0, -26.0), (3, 1, -27.5), (3, 2, -29.0),
-                 (2, 0, -34.0), (2, 1, -35.5), (2, 2, -37.0)]
+# switch rows, lowest first, each holding its groups from the centre line outwards
+SWITCH_ROWS = [(1,), (3, 2)]
+
+# top edge of the left half: the terminals beside the C3 array, from the edge inwards. A P net's terminal
+# must not sit under the C1 terminal of its N mirror, or the channel below C1 cannot order its tracks.
+OUTER_TERMINALS = ["VSS", "C11", "X", "C10", "OUT", "C13", "C12", "C23", "C22", "C21", "C20"]
+# no switch drain rises between these x, which the follower trunks take
+TRUNK_BAND = (-7.5, -1.5)
+RISER_PITCH = 1.0
 
 SOURCE_GROUPS = 3
 SINK_PITCH = 2.0
@@ -251,11 +257,13 @@ class Block:
         self.source_inner = self.sink_tap[0] - 1.5
         strips = SOURCE_UNITS + 2
         self.source_outer = self.source_inner - 1.0 - (strips - 1) * SOURCE_PITCH
-        self.ring = self.source_outer - 0.2 - 1.0
-        self.half_width = snap(-(self.ring - 0.8))
-        self.channel = [self.ring + 1.6 + n * TRACK_PITCH for n in range(5)]
-        self.column_inner = -0.9
         self.tracks = {name: -7.0 + 0.7 * n for n, name in enumerate(["X", "OUT", "IN", "Xo", "OUTo", "INo", "Y", "VSS"])}
+        self.plan_switches()
+        field = -(self.source_outer - 0.2 - 1.0 - 0.8)
+        self.half_width = snap(max(field, self.switch_edge + 1.4))
+        self.ring = -(self.half_width - 0.8)
+        self.channel = [self.ring + 1.6 + n * TRACK_PITCH for n in range(2 + BITS)]
+        self.column_inner = -0.9
 
         self.vdd_bus = 1.6
         self.yb0 = 2.8
@@ -277,10 +285,53 @@ class Block:
         source = SOURCE["w"] / SOURCE["ng"]
         self.p2 = {"P": self.yv + source + 1.9, "N": self.yv + source + 2.9}
         self.field_p2 = {"P": self.source_top + 1.0, "N": self.source_top + 1.6}
-        self.ys = self.yv + source + 7.7
-        self.jogs = [self.ys + 6.7 + 0.6 * n for n in range(len(JOGS))]
+        y = self.yv + source + 8.5
+        self.switch_y = []
+        for kinds in SWITCH_ROWS:
+            self.switch_y.append(y)
+            highest = self.trim_buses(y, kinds)[f"TRIM{BITS - 1}"]
+            y = highest + 0.6 * (BITS + 1) + 1.6
+        self.jogs = [highest + 0.6 + 0.6 * n for n in range(len(self.jog_order))]
         self.top = snap(self.jogs[-1] + 0.65)
         self.outer = {net: -(self.half_width - 0.5) + 0.9 * n for n, net in enumerate(OUTER_TERMINALS)}
+
+    def plan_switches(self):
+        """x of every switch group and of every drain riser, in the left half."""
+        self.groups = {}
+        self.switch_edge = 0.0
+        for kinds in SWITCH_ROWS:
+            right = -0.6
+            for kind in kinds:
+                active = SWITCH_FINGERS[kind] * sum(TRIM_UNITS[kind]) * 0.83 + 0.30
+                self.groups[kind] = (right - active, right)
+                edge = right - active - (0.64 if kind != 1 else 0.0)
+                self.switch_edge = max(self.switch_edge, -edge)
+                right -= active + 1.0
+
+        # upper rows first, so that the drains of the rows below pass their risers
+        taken = []
+        self.risers = {}
+        for kinds in reversed(SWITCH_ROWS):
+            for kind in kinds:
+                left, right = self.groups[kind]
+                x = min(right - 1.0, TRUNK_BAND[0] - 0.5)
+                for bit in range(BITS):
+                    while any(abs(x - other) < 0.9 for other in taken):
+                        x -= 0.5
+                    if x < left + 0.5:
+                        raise ValueError(f"no room for the drain risers of switch group {kind}")
+                    self.risers[kind, bit] = x
+                    taken.append(x)
+                    x -= RISER_PITCH
+
+        # a jog must clear the trunks that start left of it, so the leftmost jog is the lowest
+        jogged = {f"C{kind}{bit}": x for (kind, bit), x in self.risers.items() if kind != 3}
+        jogged.update({"X": self.tracks["X"], "OUT": self.tracks["OUT"]})
+        self.jog_order = sorted(jogged, key=jogged.get)
+
+    def trim_buses(self, y, kinds):
+        top = y + max(SWITCH_WIDTH[kind] / SWITCH_FINGERS[kind] for kind in kinds)
+        return {f"TRIM{bit}": top + 0.9 + 0.6 * bit for bit in range(BITS)}
 
     def build(self):
         self.plan()
@@ -291,7 +342,8 @@ class Block:
         self.shifters()
         self.mirror_row()
         self.source_row()
-        self.switch_row()
+        for row in range(len(SWITCH_ROWS)):
+            self.switch_row(row)
         self.trunks()
         self.buses.draw(self.sheet)
         self.cell.add(gdstk.rectangle((-self.half_width, 0), (self.half_width, self.top), layer=189, datatype=0))
@@ -491,35 +543,34 @@ class Block:
 
     # trim switches
 
-    def switch_row(self):
-        y = self.ys
-        top = y + SWITCH_WIDTH[1] / SWITCH_FINGERS[1]
-        above = {f"TRIM{bit}": top + 0.9 + 0.6 * bit for bit in range(len(TRIM_UNITS))}
+    def switch_row(self, row):
+        y, kinds = self.switch_y[row], SWITCH_ROWS[row]
+        above = self.trim_buses(y, kinds)
+        top = max(above.values()) - 0.9 - 0.6 * (BITS - 1)
+        tap = y - 0.6 * (BITS + 1) - 0.5
         for sheet, own, _ in self.sides():
-            right = -0.6
-            for kind in (1, 3, 2):
+            for kind in kinds:
+                left, right = self.groups[kind]
                 source = "OUT" + own if kind == 1 else "VSS"
-                drains = [f"C{kind}{own}{bit}" for bit in range(len(TRIM_UNITS))]
-                fingers = [SWITCH_FINGERS[kind] * units for units in TRIM_UNITS]
+                drains = [f"C{kind}{own}{bit}" for bit in range(BITS)]
+                fingers = [SWITCH_FINGERS[kind] * units for units in TRIM_UNITS[kind]]
                 gates, strips = switch_strips(source, drains, fingers)
                 below = {net: y - 0.6 * (n + 1) for n, net in enumerate([source] + drains)}
-                active = len(gates) * 0.83 + 0.30
                 width = SWITCH_WIDTH[kind] / SWITCH_FINGERS[kind]
                 key = f"switch{kind}{own}"
-                mos(sheet, self.pcells[f"switch{kind}"], right - active, y, width, 0.45, gates, strips, above, below,
-                    self.buses, key, gate_key="switch")
+                mos(sheet, self.pcells[f"switch{kind}"], left, y, width, SWITCH_LENGTH, gates, strips, above, below,
+                    self.buses, key, gate_key=f"switch{row}")
                 if source == "VSS":
                     # sources to the tap row below, beside the group
-                    x = right - active - 0.5
+                    x = left - 0.5
                     self.buses.add((key, source), below[source], sheet.x(x))
                     sheet.via(1, x, below[source])
-                    sheet.box("metal1", x - 0.14, y - 3.3, x + 0.14, below[source] + 0.145)
-                right -= active + 1.0
-        self.switch_edge = -(right + 1.0)
+                    sheet.box("metal1", x - 0.14, tap - 0.2, x + 0.14, below[source] + 0.145)
+        edge = max(-self.groups[kind][0] for kind in kinds) + (0.64 if kinds[-1] != 1 else 0.0)
         ring = self.half_width - 0.8
-        self.sheet.tap("p", -ring, y - 3.4, ring, y - 2.9)
-        self.sheet.box("metal1", -ring - 0.1, y - 3.38, ring + 0.1, y - 2.92)
-        self.sheet.box("tgo", -self.switch_edge - 0.3, y - 0.52, self.switch_edge + 0.3, top + 0.6)
+        self.sheet.tap("p", -ring, tap - 0.5, ring, tap)
+        self.sheet.box("metal1", -ring - 0.1, tap - 0.48, ring + 0.1, tap - 0.02)
+        self.sheet.box("tgo", -edge - 0.3, y - 0.52, edge + 0.3, top + 0.6)
 
     # trunks, terminals and ports
 
@@ -533,7 +584,7 @@ class Block:
     def jog(self, sheet, name, own, x, low):
         """A Metal3 trunk from low up to its jog, across to its outer terminal, and Metal4 to the top edge."""
         net = name[:-1] + own + name[-1] if name[:1] == "C" else name + own
-        y, xt = self.jogs[JOGS.index(name)], self.outer[name]
+        y, xt = self.jogs[self.jog_order.index(name)], self.outer[name]
         self.trunk(sheet, x, low - 0.15, y + 0.15)
         sheet.box("metal3", xt - 0.15, y - 0.15, x + 0.15, y + 0.15)
         sheet.via(3, xt, y)
@@ -621,16 +672,17 @@ class Block:
             self.trunk(sheet, x, 0.25, self.ym + 0.15)
 
             # side channel from the bottom edge
-            for x, net, key in zip(self.channel, ["VDD", "VBP", "TRIM0", "TRIM1", "TRIM2"],
-                                   [("supply", "VDD"), ("supply", "VBP"), ("switch", "TRIM0"), ("switch", "TRIM1"), ("switch", "TRIM2")]):
+            nets = ["VDD", "VBP"] + [f"TRIM{bit}" for bit in range(BITS)]
+            for x, net in zip(self.channel, nets):
+                keys = [("supply", net)] if net in ("VDD", "VBP") else [(f"switch{row}", net) for row in range(len(SWITCH_ROWS))]
                 if net == "VDD":
                     self.drop(sheet, x, ("field", "VDD" + own))
-                upper = self.drop(sheet, x, key)
+                upper = max(self.drop(sheet, x, key) for key in keys)
                 self.trunk(sheet, x, 0.0, upper + 0.15)
                 self.port(sheet, net, "metal3", x, 0.2)
 
             # trim switch drains: C3 straight up, C1 and C2 by jogs to the outer terminals
-            for kind, bit, place in SWITCH_DRAINS:
+            for (kind, bit), place in self.risers.items():
                 net = f"C{kind}{own}{bit}"
                 y = self.drop(sheet, place, (f"switch{kind}{own}", net))
                 if kind == 3:
@@ -675,8 +727,8 @@ def variants():
         gates = SOURCE["ng"] * units + 2
         roles[f"source{gates}"] = sized("pmosHV", SOURCE["w"] / SOURCE["ng"], gates, SOURCE["l"])
     for kind in (1, 2, 3):
-        fingers = SWITCH_FINGERS[kind] * sum(TRIM_UNITS)
-        roles[f"switch{kind}"] = sized("nmosHV", SWITCH_WIDTH[kind] / SWITCH_FINGERS[kind], fingers, 0.45)
+        fingers = SWITCH_FINGERS[kind] * sum(TRIM_UNITS[kind])
+        roles[f"switch{kind}"] = sized("nmosHV", SWITCH_WIDTH[kind] / SWITCH_FINGERS[kind], fingers, SWITCH_LENGTH)
     for role, resistor in (("sink_resistor", SINK_RESISTOR), ("source_resistor", SOURCE_RESISTOR)):
         roles[role] = (pcell_name("rppd", **resistor), ("rppd", dict(resistor)))
     return roles

@@ -17,18 +17,14 @@ STACK = ["c3", "c1", "c2"]
 TRACK_PITCH = 0.8
 WIRE = 0.3
 
-# Metal3 tracks of each channel, lowest first; a P net and the N net of its mirror may share a track when
-# their spans do not meet. VSS runs on each side separately. The channels lie below C3, below C1 and below C2.
-CHANNELS = [
-    [["VSS"], ["YP"], ["C3P2"], ["C3P1"], ["C3P0", "C3N0"], ["C3N1"], ["C3N2"], ["YN"]],
-    [["C2P0", "C2N0"], ["C2P1", "C2N1"], ["C2P2", "C2N2"], ["VSS"], ["C1P1"], ["XP"], ["C1P2"], ["OUTP"],
-     ["C1P0", "C1N0"], ["OUTN"], ["C1N2"], ["XN"], ["C1N1"]],
-    [["VSS"], ["OUTP"], ["C2P2"], ["C2P1"], ["C2P0", "C2N0"], ["C2N1"], ["C2N2"], ["OUTN"]],
-]
 # nets that pass C1 on its sides, from C1 outwards, left half, and their distances from it; the right
 # half mirrors them. The output keeps away from the rest, so that its long riser adds little.
-BESIDE_C1 = {"C2P0": 1.2, "C2P1": 2.1, "C2P2": 3.0, "VSS": 3.9, "OUTP": 6.0}
-PORTS = ["INP", "INN", "OUTP", "OUTN", "TRIM0", "TRIM1", "TRIM2", "VBN", "VBNC", "VBP", "VDD", "VSS"]
+BESIDE_C1 = {"C2P0": 1.2, "C2P1": 2.1, "C2P2": 3.0, "C2P3": 3.9, "VSS": 4.8, "OUTP": 6.9}
+PORTS = ["INP", "INN", "OUTP", "OUTN", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "VBN", "VBNC", "VBP", "VDD", "VSS"]
+# Metal4 risers closer than this must not overlap in height
+RISER_CLEARANCE = 0.6
+# between two nets that share a Metal3 track
+SHARE_GAP = 1.0
 
 
 def mirror_net(net):
@@ -80,69 +76,109 @@ def centres(places, shift):
     return [round((x0 + x1) / 2 + shift, 3) for x0, x1 in places]
 
 
+def spans(net, points):
+    if net == "VSS":
+        return [(min(part), max(part)) for part in ([x for x in points if x < 0], [x for x in points if x > 0]) if part]
+    return [(min(points), max(points))]
+
+
+def channel_levels(entries, exits):
+    """Track level of every net of one channel.
+
+    A net's entries rise from below to its track and its exits leave the track upwards, so a net whose
+    entry passes close to another's exit must lie below it. Nets whose spans are apart share a level.
+    """
+    nets = sorted(entries, key=lambda net: (net != "VSS", net))
+    below = {net: set() for net in nets}
+    for low in nets:
+        for high in nets:
+            if low != high and any(abs(a - b) < RISER_CLEARANCE for a in entries[low] for b in exits[high]):
+                below[high].add(low)
+    levels, occupied, placed = {}, [], set()
+    while len(placed) < len(nets):
+        ready = [net for net in nets if net not in placed and below[net] <= placed]
+        if not ready:
+            raise ValueError("channel risers cross both ways, reorder the block's outer terminals: "
+                             + ", ".join(sorted(set(nets) - placed)))
+        for net in ready:
+            floor = max((levels[other] + 1 for other in below[net]), default=0)
+            mine = spans(net, entries[net] + exits[net])
+            level = floor
+            while level < len(occupied) and any(a0 < b1 + SHARE_GAP and b0 < a1 + SHARE_GAP
+                                                for a0, a1 in mine for b0, b1 in occupied[level]):
+                level += 1
+            if level == len(occupied):
+                occupied.append([])
+            occupied[level] += mine
+            levels[net] = level
+            placed.add(net)
+    return levels, len(occupied)
+
+
 def assemble(library, pcell_folder):
     block = devices.device_block(library, pcell_folder)
     top = library.new_cell("jorf_stage3")
     top.add(gdstk.Reference(block.cell, (0, 0)))
     wiring = Wiring(top)
 
-    # arrays
-    arrays, y = {}, block.top
-    for index, name in enumerate(STACK):
+    cells = {}
+    for name in STACK:
         cell, terminals, width, height = capacitors.capacitor_array(name)
         for part in [cell, *cell.dependencies(True)]:
             if part.name not in {existing.name for existing in library.cells}:
                 library.add(part)
-        base = devices.snap(y + 0.6)
-        y = devices.snap(base + (len(CHANNELS[index]) - 1) * TRACK_PITCH + 0.75)
-        top.add(gdstk.Reference(cell, (devices.snap(-width / 2), y)))
-        arrays[name] = {"terminals": {net: centres(places, -width / 2) for net, places in terminals.items()},
-                        "half_width": width / 2, "bottom": y, "base": base}
-        y += height
-    height = y
+        cells[name] = (cell, {net: centres(places, -width / 2) for net, places in terminals.items()}, width, height)
 
     # risers beside C1
     beside = {}
     for net, distance in BESIDE_C1.items():
-        x = -(arrays["c1"]["half_width"] + distance)
+        x = -(cells["c1"][2] / 2 + distance)
         beside.setdefault(net, []).append(x)
         beside.setdefault(mirror_net(net), []).append(-x)
     half_width = devices.snap(max(abs(x) for places in beside.values() for x in places) + 0.8)
 
+    # what enters and leaves each channel
+    starts = {net: centres(places, 0) for net, places in block.terminals.items()}
+    plans = []
+    for index, name in enumerate(STACK):
+        exits = {net: list(places) for net, places in cells[name][1].items()}
+        if name == "c1":
+            for net, places in beside.items():
+                exits.setdefault(net, []).extend(places)
+        entries = {net: list(beside[net] if name == "c2" else starts[net]) for net in exits}
+        plans.append((entries, exits, *channel_levels(entries, exits)))
+
+    # arrays
+    arrays, y = {}, block.top
+    for index, name in enumerate(STACK):
+        cell, terminals, width, height = cells[name]
+        base = devices.snap(y + 0.6)
+        y = devices.snap(base + (plans[index][3] - 1) * TRACK_PITCH + 0.75)
+        top.add(gdstk.Reference(cell, (devices.snap(-width / 2), y)))
+        arrays[name] = {"terminals": terminals, "half_width": width / 2, "bottom": y, "base": base}
+        y += height
+    height = y
+
     # channels
     tracks = {}
     for index, name in enumerate(STACK):
-        for level, nets in enumerate(CHANNELS[index]):
-            for net in nets:
-                tracks[index, net] = arrays[name]["base"] + level * TRACK_PITCH
-    starts = {net: centres(places, 0) for net, places in block.terminals.items()}
+        for net, level in plans[index][2].items():
+            tracks[index, net] = arrays[name]["base"] + level * TRACK_PITCH
     for index, name in enumerate(STACK):
         array = arrays[name]
-        for nets in CHANNELS[index]:
-            for net in nets:
-                track = tracks[index, net]
-                if index < 2:
-                    entries = [(x, block.top - 0.2) for x in starts[net]]
-                else:
-                    entries = [(x, tracks[1, net]) for x in beside[net]]
-                exits = array["terminals"].get(net, [])
-                points = [x for x, _ in entries] + exits
-                if index == 1 and net in beside:
-                    points += beside[net]
-                    for x in beside[net]:
-                        wiring.via(net, x, track)
-                for x, start in entries:
-                    wiring.vertical(net, x, start, track)
-                    wiring.via(net, x, track)
-                for x in exits:
-                    wiring.via(net, x, track)
+        entries, exits, _, _ = plans[index]
+        for net in entries:
+            track = tracks[index, net]
+            start = block.top - 0.2 if index < 2 else None
+            for x in entries[net]:
+                wiring.vertical(net, x, start if index < 2 else tracks[1, net], track)
+                wiring.via(net, x, track)
+            for x in exits[net]:
+                wiring.via(net, x, track)
+                if x in array["terminals"].get(net, []):
                     wiring.vertical(net, x, track, array["bottom"] + 1.0)
-                if net == "VSS":
-                    for side in (-1, 1):
-                        part = [x for x in points if x * side > 0]
-                        wiring.horizontal(net, track, min(part), max(part))
-                else:
-                    wiring.horizontal(net, track, min(points), max(points))
+            for x0, x1 in spans(net, entries[net] + exits[net]):
+                wiring.horizontal(net, track, x0, x1)
     wiring.check()
 
     for net in PORTS:
