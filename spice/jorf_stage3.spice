@@ -20,12 +20,12 @@ XMP2P YP VBP P2P VDD sg13_hv_pmos w=9u l=0.45u ng=2 m=15      ; unit: 10 uA
 
 * c1 bank, x to out; switches on the out side, because an on switch's channel
 * capacitance at x would detune the poles with the code, while at out it only adds to c2
-XC1P XP OUTP cap_cmim w=11.3u l=11.3u m=12                    ; top plate on x; whole units of the array's cell
+XC1P XP OUTP cap_cmim w=11.3u l=11.3u m=12                    ; top plate on x; whole units of the array's 11.3 um cell
 XC1P0 XP C1P0 cap_cmim w=11.3u l=11.3u m=1                    ; lsb, the array's unit
 XC1P1 XP C1P1 cap_cmim w=11.3u l=11.3u m=2
 XC1P2 XP C1P2 cap_cmim w=11.3u l=11.3u m=4
 XC1P3 XP C1P3 cap_cmim w=11.3u l=11.3u m=8                    ; msb
-XS1P0 C1P0 TRIM0 OUTP VSS sg13_hv_nmos w=16u l=0.45u ng=4 m=1 ; one unit a lsb cap; drain on the bank side
+XS1P0 C1P0 TRIM0 OUTP VSS sg13_hv_nmos w=16u l=0.45u ng=4 m=1 ; 425 ohm at tt, 468 ohm at ss, 3.0 V, 125 C, 90 ps with the lsb
 XS1P1 C1P1 TRIM1 OUTP VSS sg13_hv_nmos w=16u l=0.45u ng=4 m=2
 XS1P2 C1P2 TRIM2 OUTP VSS sg13_hv_nmos w=16u l=0.45u ng=4 m=4
 XS1P3 C1P3 TRIM3 OUTP VSS sg13_hv_nmos w=16u l=0.45u ng=4 m=8
@@ -36,7 +36,7 @@ XC2P0 OUTP C2P0 cap_cmim w=6u l=6u m=1                        ; lsb, the array's
 XC2P1 OUTP C2P1 cap_cmim w=6u l=6u m=2
 XC2P2 OUTP C2P2 cap_cmim w=6u l=6u m=4
 XC2P3 OUTP C2P3 cap_cmim w=6u l=6u m=8                        ; msb
-XS2P0 C2P0 TRIM0 VSS VSS sg13_hv_nmos w=6.3u l=0.45u ng=2 m=1 ; one unit a lsb cap
+XS2P0 C2P0 TRIM0 VSS VSS sg13_hv_nmos w=6.3u l=0.45u ng=2 m=1 ; 226 ohm at tt, 351 ohm at ss, 3.0 V, 125 C
 XS2P1 C2P1 TRIM1 VSS VSS sg13_hv_nmos w=6.3u l=0.45u ng=2 m=2
 XS2P2 C2P2 TRIM2 VSS VSS sg13_hv_nmos w=6.3u l=0.45u ng=2 m=4
 XS2P3 C2P3 TRIM3 VSS VSS sg13_hv_nmos w=6.3u l=0.45u ng=2 m=8
@@ -47,7 +47,7 @@ XC3P0 YP C3P0 cap_cmim w=4.2u l=4.2u m=1                      ; lsb, the array's
 XC3P1 YP C3P1 cap_cmim w=4.2u l=4.2u m=2
 XC3P2 YP C3P2 cap_cmim w=4.2u l=4.2u m=4
 XC3P3 YP C3P3 cap_cmim w=4.2u l=4.2u m=8                      ; msb
-XS3P0 C3P0 TRIM0 VSS VSS sg13_hv_nmos w=2.3u l=0.45u ng=1 m=1 ; one unit a lsb cap
+XS3P0 C3P0 TRIM0 VSS VSS sg13_hv_nmos w=2.3u l=0.45u ng=1 m=1 ; 627 ohm at tt, 974 ohm at ss, 3.0 V, 125 C
 XS3P1 C3P1 TRIM1 VSS VSS sg13_hv_nmos w=2.3u l=0.45u ng=1 m=2
 XS3P2 C3P2 TRIM2 VSS VSS sg13_hv_nmos w=2.3u l=0.45u ng=1 m=4
 XS3P3 C3P3 TRIM3 VSS VSS sg13_hv_nmos w=2.3u l=0.45u ng=1 m=8
