@@ -5,7 +5,9 @@ The third-order stage is drawn by ``layout/jorf_stage3.py`` with gdstk. Every de
 of the kit (pmosHV, nmosHV, rppd, cmim), written one variant at a time by ``layout/pcells.py``
 under KLayout's Python and read into gdstk, which places, matches and wires them. The device
 rows are drawn by ``layout/devices.py`` and the three capacitor arrays by
-``layout/capacitors.py``. ``make layout`` writes build/gds/jorf_stage3.gds in a few seconds,
+``layout/capacitors.py``. Every size of the banks (unit side, fixed units, bank bits, switch width
+and fingers for each LSB unit) is read from the table in ``layout/banks.py``, and a test compares
+that table with the schematic. ``make layout`` writes build/gds/jorf_stage3.gds in a few seconds,
 and the GDS is never committed.
 
 .. image:: jorf_stage3_layout.png
@@ -15,18 +17,28 @@ The plot is drawn by ``scripts/plot_layout.py`` from the GDS of ``make layout`` 
 
 Floorplan
 ---------
-The stage measures 147 um x 354 um (52,034 um2, from ``signoff run
-signoff/jorf_stage3.toml``). From the bottom up it holds the device block (101 um x 111 um),
-the C3 array, the C1 array and the C2 array, each centred on the vertical centre line about
-which the two halves are mirror images. C3 sits next to the devices because node Y carries the
+The stage measures 161.1 um x 397.2 um (63,981 um2, from ``signoff run signoff/jorf_stage3.toml
+--only drc,lvs``). From the bottom up it holds the device block (104.2 um x 123.8 um), the C3
+array (73.3 um x 49.6 um), the C1 array (145.7 um x 132.6 um) and the C2 array (105.3 um x
+64.0 um), each centred on the vertical centre line about which the two halves are mirror images. C3 sits next to the devices because node Y carries the
 smallest capacitor, so its wiring weighs most. A channel of Metal3 tracks under each array
 joins the Metal4 terminals of the device block to those of the arrays, and the nets bound for
-C1 and C2 rise beside the arrays below them. The script checks every pair of channel wires
-for spacing before it writes the GDS.
+C1 and C2 rise beside the arrays below them. The script orders the tracks of each channel so
+that no wire rising to a track passes a wire that leaves a lower track upwards, lets nets whose
+spans lie apart share a track, and checks every pair of channel wires for spacing before it
+writes the GDS. A net whose block terminal lies under the C1 terminal of its mirror net cannot
+be ordered, and the script then names the nets so that the block's outer terminals can be
+reordered.
 
 The device block contains, from the bottom: the substrate ring and the VSS rail with the
 port pins, the rppd field (IB2 strips at both sides, IB1 columns in the centre), the M1, M3
-and M2 wells, the IB2 transistor row, the trim switch row and the jogs to the top terminals.
+and M2 wells, the IB2 transistor row, two trim switch rows and the jogs to the top terminals.
+The C1 switches (60 fingers a half) fill the lower switch row by themselves, and the upper row
+holds the C3 switches next to the centre line and the C2 switches outside them. The C1 row sets
+the block's width, 3.4 um more than the resistor field needs. Each bit's drain rises on Metal3
+from its bus. The C3 drains continue on Metal4 to the top edge, and the C1 and C2 drains jog
+to terminals beside the C3 array, the leftmost jog lowest. TRIM0 to TRIM3 enter on Metal3 at
+the bottom edge of both sides and feed the gate buses of both rows.
 
 Matching
 --------
@@ -49,9 +61,10 @@ Matching
        transistors in six groups of five (P N P, N P N) with dummy fingers
    * - C1, C2, C3
      - each an array of one unit size (its bank's LSB), P units in the upper-left and
-       lower-right quadrants and N units in the others, bits 1 and 2 centred on the array,
-       the two bit-0 units mirrored across the centre line, and a ring of dummy units with
-       both plates on VSS
+       lower-right quadrants and N units in the others, bits 1, 2 and 3 split evenly between
+       the two quadrants of their half and centred on the array, the two bit-0 units mirrored
+       across the centre line, and a ring of dummy units with both plates on VSS. Unused
+       places in a quadrant hold spare units with both plates on VSS.
 
 Every dummy has all its terminals on one net, so LVS drops it. The extraction keeps the
 dummies, where they carry no current and make no noise.
@@ -63,8 +76,11 @@ bottom plate on the switch side.
 Capacitor units
 ---------------
 The schematic gives every capacitor as whole units of the array's unit cell, so LVS compares
-equal sizes. The units were resized after the first extraction, whose parasitics moved the
-filter's corner at code 3 from 49.5 to 46.8 MHz at tt (see the design notes).
+equal sizes. The trim code has four bits (TRIM3..0, 16 codes). The sizes below are provisional
+until the whole filter is sized for the 16 codes. A new size is entered in ``layout/banks.py``
+and in the schematic, ``python3 -m pytest tests/test_banks.py`` confirms that the two agree,
+and ``make layout`` redraws the stage. The number of unit rows in each quadrant is set in
+``layout/capacitors.py``.
 
 .. list-table::
    :header-rows: 1
@@ -73,18 +89,36 @@ filter's corner at code 3 from 49.5 to 46.8 MHz at tt (see the design notes).
      - Unit
      - Fixed units a half
      - Bank units a half
+     - Switch for each LSB unit
+     - Array (rows x columns of units, dummy ring included)
    * - C1 (X to output)
-     - 13.32 um square, 266 fF
-     - 11
-     - 1, 2, 4
-   * - C2 (output to VSS)
-     - 6.89 um square, 71 fF
+     - 11.30 um square, 192 fF
      - 12
-     - 1, 2, 4
+     - 1, 2, 4, 8
+     - 16 um, 4 fingers
+     - 10 x 10, 3 spares a half
+   * - C2 (output to VSS)
+     - 6.00 um square, 54 fF
+     - 13
+     - 1, 2, 4, 8
+     - 6.3 um, 2 fingers
+     - 8 x 12, 1 spare a half
    * - C3 (Y to VSS)
-     - 4.97 um square, 37 fF
+     - 4.20 um square, 26 fF
      - 7
-     - 1, 2, 4
+     - 1, 2, 4, 8
+     - 2.3 um, 1 finger
+     - 8 x 10, 1 spare a half
+
+Every switch has L = 0.45 um. At code 15 the LSB switches show 425, 226 and 627 ohm (C1, C2,
+C3) in the operating point at tt, 27 C and 3.3 V, and 468, 351 and 974 ohm at ss, 125 C and
+3.0 V, where the output sits lowest against the gate drive.
+
+The tracks that join each bit to the channel below run on Metal4 under the units of their
+column, at a pitch of 1.5 um. A 4.20 um unit holds at most three tracks under its column
+(a 4.97 um unit holds four), and the C3 array needs no more than three, so its unit is drawn at
+the table's size. C3 has three rows in a quadrant because with two its array would be 97 um
+wide and would cover the block's terminals beside it.
 
 Node capacitance
 ----------------
@@ -103,31 +137,34 @@ which the extraction does not give.
      - Other AC grounds
      - To the other half
      - Load to ground
-     - Schematic estimate
+     - Three-bit drawing
    * - X
-     - 26.9 fF
-     - 4.5 fF
-     - 3.7 fF
+     - 35.3 fF
+     - 4.8 fF
+     - 4.4 fF
+     - 49.0 fF
      - 38.9 fF
-     - 15 fF
    * - Y
-     - 20.6 fF
-     - 10.3 fF
-     - 6.6 fF
+     - 18.7 fF
+     - 10.6 fF
+     - 6.2 fF
+     - 41.7 fF
      - 44.0 fF
-     - 20 fF (10 fF of it the M3 well)
    * - output
-     - 72.6 fF
-     - 7.7 fF
-     - 12.3 fF
+     - 81.9 fF
+     - 11.3 fF
+     - 14.8 fF
+     - 122.8 fF
      - 104.9 fF
-     - 60 fF (40 fF of it the M1 well)
 
-The N half is within 2 fF of these figures. Besides its load to ground, X couples 75 fF to the
-output and the C1 bank nets, in parallel with C1. Most of the excess over the estimates lies
-inside the arrays: about 22 fF at X from the C1 top plates and their wiring, 17 fF at Y from
-C3, and 52 fF at the output from C1's bottom plates and C2's top plates. In the device block
-the IB2 transistors put about 16 fF and the M2 gates about 6 fF on Y.
+The figures come from ``signoff extract signoff/jorf_stage3.toml jorf_stage3`` and
+``scripts/node_caps.py build/extracted/jorf_stage3.spice xp xn yp yn outp outn`` on the drawing
+of the table above. The N half has 50.9 fF at X, 43.1 fF at Y and 120.3 fF at the output.
+Besides its load to ground, X couples 92 fF to the output and the C1 bank nets, in parallel
+with C1. X grew by about 10 fF with the larger C1 array, whose top plates and drops are longer,
+while Y shrank with the smaller C3 units. The output gained the larger C1 bottom plates and the
+longer drain wiring of the fourth bit, and the C1 switches of bit 3 couple 3 fF from it to
+TRIM3.
 
 The extraction carries no n-well junction capacitance. The two M1 wells of a half (103 um2,
 57 um of edge) add about 18 fF to its output at bias and the M3 well about 7.5 fF to Y. The
@@ -135,18 +172,16 @@ stage3 bench adds these estimates to the extracted netlist in a second run and p
 ``wells_f3db_mhz`` beside ``f3db_mhz``; they differ by 0.1 to 0.4 % at tt. The item stands
 in signoff/pending.
 
-The load at X raises the second- and third-order coefficients of the stage by about Cx/C2,
-which lowered the corner and split the real pole from the low-Q pair. Stage 3's C2 and C1
-units were therefore shrunk and one C3 unit removed, which brought the corner at code 3 back
-to 49.3 MHz. Stage 2's estimates were then raised from the same figures to 35, 55 and 125 fF
-at X, Y and the output, and stage 2 was rebalanced for the overshoot margin. The corner at
-code 3 is now 48.9 MHz with 0.03 dB of peaking at tt (``.ci/run`` in a clean clone).
+The load at X raises the second- and third-order coefficients of the stage by about Cx/C2, so
+the sizing of the whole filter must take these loads into account. The schematic estimates
+that stage 2 carries were scaled from the three-bit drawing.
 
 Sign-off
 --------
-``signoff run signoff/jorf_stage3.toml`` ends SIGNOFF PASS: zero violations in the kit's
-KLayout DRC deck, an LVS match (Magic and Netgen), and the row stage3_corner met at every
-corner with the extracted stage. The planted fault ``layout_c1_bank_via`` leaves out the via
-that joins one of the two C1P2 terminals of the C1 array to its channel track, so half of bit 2
-of the positive C1 bank floats, and LVS fails it. Antenna rules are not run by signoff and
+``signoff run signoff/jorf_stage3.toml --only drc,lvs`` gives zero violations in the kit's
+KLayout DRC deck and an LVS match (Magic and Netgen) on the four-bit drawing. The row
+stage3_corner needs the whole filter at its final sizes and has not been run on this drawing.
+The planted fault ``layout_c1_bank_via`` leaves out the via that joins the right-hand C1P2
+terminal of the C1 array to its channel track, so half of bit 2 of the positive C1 bank floats.
+LVS fails it, with one cap_cmim and one net more in the layout than in the schematic. Antenna rules are not run by signoff and
 were not checked.

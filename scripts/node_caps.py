@@ -9,7 +9,7 @@ import re
 import sys
 
 # nets held at AC ground by the supply, the bias lines and the static trim pins
-AC_GROUND = {"vss", "vdd", "vbn", "vbnc", "vbp", "trim0", "trim1", "trim2"}
+AC_GROUND = {"vss", "vdd", "vbn", "vbnc", "vbp", "trim0", "trim1", "trim2", "trim3"}
 SUFFIX = {"p": "n", "n": "p"}
 VALUE = re.compile(r"^([0-9.]+(?:e[-+]?[0-9]+)?)([fpnu]?)$", re.I)
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
