@@ -169,9 +169,9 @@ def assemble(library, pcell_folder):
         entries, exits, _, _ = plans[index]
         for net in entries:
             track = tracks[index, net]
-            start = block.top - 0.2 if index < 2 else None
+            start = block.top - 0.2 if index < 2 else tracks[1, net]
             for x in entries[net]:
-                wiring.vertical(net, x, start if index < 2 else tracks[1, net], track)
+                wiring.vertical(net, x, start, track)
                 wiring.via(net, x, track)
             for x in exits[net]:
                 wiring.via(net, x, track)

@@ -50,3 +50,10 @@ def test_command_line(tmp_path, capsys):
     assert node_caps.main([str(tmp_path / "cell.spice"), "xp"]) == 0
     assert capsys.readouterr().out.splitlines()[1] == "xp,3.50,0.50,3.00,10.00"
     assert node_caps.main([str(tmp_path / "none.spice"), "xp"]) == 1
+
+
+def test_every_trim_pin_is_an_ac_ground():
+    text = "Cw0 outp TRIM3 3e-15\nCw1 outp trim0 1e-15\nCw2 outp c1p3 2e-15\n"
+    parts = node_caps.split(node_caps.capacitors(text), "outp")
+    assert parts["ac_ground"] == pytest.approx(4e-15)
+    assert parts["other"] == pytest.approx(2e-15)
