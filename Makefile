@@ -31,8 +31,8 @@ layout: setup
 sizes:
 	$(PYTHON) scripts/size.py
 
-# the main job at the typical corner
-sim: setup
+# the main job at the typical corner, on the drawn stage 3
+sim: setup layout
 	signoff sim $(CONFIG) ac --corner tt --samples 0
 
 test: setup

@@ -1,4 +1,4 @@
-jorf ac response at every trim code
+jorf ac response at one trim code
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -9,7 +9,7 @@ jorf ac response at every trim code
 .include spice/jorf_stage2.spice
 .include spice/jorf.spice
 .include benches/fixture.spice
-.param vdd=3.3 code=3
+.param vdd=3.3 code=8
 
 vdd vdd 0 {vdd}
 
@@ -21,26 +21,14 @@ vsn sn vcmi dc 0 ac -0.5
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(xdut.midp) v(xdut.midn)
-
-foreach code 0 1 2 3 4 5 6 7
-  alterparam code=$code
-  reset
-  ac dec 40 100k 1g
-  let vout = v(outp) - v(outn)
-  let vmid = v(xdut.midp) - v(xdut.midn)
-  wrdata ac_code{$code}.txt vout
-  wrdata poles_code{$code}.txt vout vmid
-  if $code = 3
-    wrdata ac.txt vout
-  end
-end
-
-* core current at the nominal code, from its own operating point
-alterparam code=3
-reset
+save v(outp) v(outn) v(xdut.midp) v(xdut.midn) @n.xdut.xbias.xmp1.nsg13_hv_pmos[ids]
 op
 let core_ua = @n.xdut.xbias.xmp1.nsg13_hv_pmos[ids] * 1e6
 echo "core_ua = $&core_ua"
+ac dec 40 100k 1g
+let vout = v(outp) - v(outn)
+let vmid = v(xdut.midp) - v(xdut.midn)
+wrdata ac.txt vout
+wrdata poles.txt vout vmid
 .endc
 .end

@@ -9,7 +9,7 @@ jorf third harmonic, 1.0 Vpp differential at 2 MHz through 200 ohm
 .include spice/jorf_stage2.spice
 .include spice/jorf.spice
 .include benches/fixture.spice
-.param vdd=3.3 code=3 freq=2meg amp=0.25
+.param vdd=3.3 code=8 freq=2meg amp=0.25
 
 vdd vdd 0 {vdd}
 vsp sp vcmi sin(0 {amp} {freq})

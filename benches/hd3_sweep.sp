@@ -9,7 +9,7 @@ jorf third harmonic against frequency, and a small tone beside a 200 MHz blocker
 .include spice/jorf_stage2.spice
 .include spice/jorf.spice
 .include benches/fixture.spice
-.param vdd=3.3 code=3 freq=5e6 amp=0.25 blocker=0
+.param vdd=3.3 code=8 freq=5e6 amp=0.25 blocker=0
 
 vdd vdd 0 {vdd}
 

@@ -5,7 +5,7 @@ jorf model parameters, both cells with their inner nets held by sources
 .include spice/jorf_bias.spice
 .include spice/jorf_mirror.spice
 .include spice/jorf_vcm.spice
-.param vdd=3.3 code=3
+.param vdd=3.3 code=8
 .param s3inp=0 s3xp=0 s3outp=0 s3yp=0 s3inn=0 s3xn=0 s3outn=0 s3yn=0
 .param s2inp=0 s2xp=0 s2outp=0 s2yp=0 s2inn=0 s2xn=0 s2outn=0 s2yn=0
 
@@ -13,6 +13,7 @@ vdd vdd 0 {vdd}
 vtrim0 trim0 0 {vdd*(code%2)}
 vtrim1 trim1 0 {vdd*(floor(code/2)%2)}
 vtrim2 trim2 0 {vdd*(floor(code/4)%2)}
+vtrim3 trim3 0 {vdd*(floor(code/8)%2)}
 
 * bias
 xbias vpb vdd 0 jorf_bias
@@ -20,8 +21,8 @@ xmirror vpb vbn vbnc vbp vbpc vdd 0 jorf_mirror
 xvcm vbp vbpc vcmi vdd 0 jorf_vcm
 
 * cells with x and y brought out; the _nets copies are written by the model bench
-xs3 s3inp s3inn s3outp s3outn trim0 trim1 trim2 vbn vbnc vbp vdd 0 s3xp s3yp s3xn s3yn jorf_stage3_nets
-xs2 s2inp s2inn s2outp s2outn trim0 trim1 trim2 vbn vbnc vbp vdd 0 s2xp s2yp s2xn s2yn jorf_stage2_nets
+xs3 s3inp s3inn s3outp s3outn trim0 trim1 trim2 trim3 vbn vbnc vbp vdd 0 s3xp s3yp s3xn s3yn jorf_stage3_nets
+xs2 s2inp s2inn s2outp s2outn trim0 trim1 trim2 trim3 vbn vbnc vbp vdd 0 s2xp s2yp s2xn s2yn jorf_stage2_nets
 
 * every port held at its level in the whole filter, which the model bench passes in;
 * the p halves' gates ride on sweep sources, each of which moves one gate of both cells

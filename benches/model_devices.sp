@@ -9,7 +9,7 @@ jorf operating point for the model: follower and current-source figures and the 
 .include spice/jorf_stage2.spice
 .include spice/jorf.spice
 .include benches/fixture.spice
-.param vdd=3.3 code=3
+.param vdd=3.3 code=8
 
 vdd vdd 0 {vdd}
 vsp sp vcmi 0

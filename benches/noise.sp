@@ -9,7 +9,7 @@ jorf output noise with the 200 ohm source
 .include spice/jorf_stage2.spice
 .include spice/jorf.spice
 .include benches/fixture.spice
-.param vdd=3.3 code=3
+.param vdd=3.3 code=8
 
 vdd vdd 0 {vdd}
 vsp sp vcmi dc 0 ac 0.5

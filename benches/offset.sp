@@ -9,7 +9,7 @@ jorf differential output offset with both inputs at the common-mode reference
 .include spice/jorf_stage2.spice
 .include spice/jorf.spice
 .include benches/fixture.spice
-.param vdd=3.3 code=3
+.param vdd=3.3 code=8
 
 vdd vdd 0 {vdd}
 vsp sp vcmi 0

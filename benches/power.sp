@@ -9,7 +9,7 @@ jorf supply power after start-up
 .include spice/jorf_stage2.spice
 .include spice/jorf.spice
 .include benches/fixture.spice
-.param vdd=3.3 code=3
+.param vdd=3.3 code=8
 
 * supply ramps from zero so that the bias starts as it would on the board
 .options method=gear

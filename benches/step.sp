@@ -1,4 +1,4 @@
-jorf step response at trim codes 0 and 7
+jorf step response at the lowest and highest trim codes
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -24,7 +24,7 @@ set wr_vecnames
 echo "t_step = 100e-9" > step.par
 save v(outp) v(outn) v(sp) v(sn)
 
-foreach code 0 7
+foreach code 0 15
   alterparam code=$code
   reset
   tran 0.2n 600n

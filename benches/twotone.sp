@@ -9,7 +9,7 @@ jorf two tones in band, near 2 MHz and near 20 MHz, through 200 ohm
 .include spice/jorf_stage2.spice
 .include spice/jorf.spice
 .include benches/fixture.spice
-.param vdd=3.3 code=3 amp=0.075 f1=1.9meg f2=2.1meg
+.param vdd=3.3 code=8 amp=0.075 f1=1.9meg f2=2.1meg
 
 vdd vdd 0 {vdd}
 

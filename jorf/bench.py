@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import pathlib
 import re
@@ -8,7 +9,9 @@ import sys
 from jorf import measure, model, post
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CODES = range(8)
+BITS = 4
+CODES = range(2 ** BITS)
+NOMINAL_CODE = 8
 TARGET_MHZ = 50.0
 TRIM_TEMP = 27
 TRIM_VDD = 3.3
@@ -130,15 +133,54 @@ def run_deck(name, folder, temp, vdd, code, netlist=None, params=None):
     return folder
 
 
+def successive_approximation(corner_mhz, bits=BITS, target=TARGET_MHZ):
+    """Code whose corner lies nearest the target, for a corner that falls as the code rises.
+
+    Each trial adds the next bit, most significant first, and keeps it while the corner is still
+    above the target. That ends on the last code above the target, so the code above it is
+    measured too, unless the search already did, and the nearer of the two is taken. Returns the
+    code and the corners measured, by code."""
+    measured = {}
+
+    def corner(code):
+        if code not in measured:
+            measured[code] = float(corner_mhz(code))
+            if not math.isfinite(measured[code]):
+                raise ValueError(f"corner of code {code} is not a number")
+        return measured[code]
+
+    code = 0
+    for bit in reversed(range(bits)):
+        trial = code | (1 << bit)
+        if corner(trial) > target:
+            code = trial
+    candidates = [candidate for candidate in (code, code + 1) if candidate < 2 ** bits]
+    return min(candidates, key=lambda candidate: abs(corner(candidate) - target)), measured
+
+
+def corner_of(folder):
+    data = measure.read_wrdata(folder / "ac.txt", complex_vectors=("vout",))
+    return measure.f3db(data["frequency"], data["vout"]) / 1e6
+
+
 def pick_code(workdir):
-    """Code whose corner at 27 C and 3.3 V lies nearest 50 MHz, as trimmed once at test."""
-    folder = run_deck("ac.sp", workdir / "pick", TRIM_TEMP, TRIM_VDD, 3)
-    corners = {}
-    for code in CODES:
-        data = measure.read_wrdata(folder / f"ac_code{code}.txt", complex_vectors=("vout",))
-        corners[code] = measure.f3db(data["frequency"], data["vout"]) / 1e6
-    code = min(CODES, key=lambda c: abs(corners[c] - TARGET_MHZ))
-    return code, corners[code]
+    """Code picked at 27 C and 3.3 V, as trimmed once at test, with its corner and the folder of
+    each code that the search ran."""
+    folders = {}
+
+    def corner_mhz(code):
+        folders[code] = run_deck("pick.sp", workdir / f"pick_code{code}", TRIM_TEMP, TRIM_VDD, code)
+        return corner_of(folders[code])
+
+    code, corners = successive_approximation(corner_mhz)
+    return code, corners[code], folders
+
+
+def corner_at(workdir, temp, vdd, code, folders):
+    """Corner at CODE at the run's temperature and supply, taken from the search where it ran there."""
+    if (temp, vdd) == (TRIM_TEMP, TRIM_VDD) and code in folders:
+        return corner_of(folders[code])
+    return corner_of(run_deck("pick.sp", workdir / f"held_code{code}", temp, vdd, code))
 
 
 def shifted_margins(margins, reference, levels, terminals=None):
@@ -159,9 +201,10 @@ def headroom(workdir, temp, vdd):
     """Least VDS - vdss over the signal path. vdss and VDS come from the schematic; for the
     stage-3 devices VDS is then moved by the difference between the run's nets and the
     schematic's, so a drawn stage is judged on its own operating point."""
-    schematic = run_deck("headroom.sp", workdir / "schematic", temp, vdd, 3, schematic_netlist())
-    schematic_nets = run_deck("headroom_nets.sp", workdir / "schematic_nets", temp, vdd, 3, schematic_netlist())
-    drawn = run_deck("headroom_nets.sp", workdir / "drawn", temp, vdd, 3)
+    schematic = run_deck("headroom.sp", workdir / "schematic", temp, vdd, NOMINAL_CODE, schematic_netlist())
+    schematic_nets = run_deck("headroom_nets.sp", workdir / "schematic_nets", temp, vdd, NOMINAL_CODE,
+                              schematic_netlist())
+    drawn = run_deck("headroom_nets.sp", workdir / "drawn", temp, vdd, NOMINAL_CODE)
     margins, shift = shifted_margins(post.read_par(schematic / "headroom.par", ()),
                                      post.read_par(schematic_nets / "nets.par", ()),
                                      post.read_par(drawn / "nets.par", ()))
@@ -178,12 +221,7 @@ def headroom(workdir, temp, vdd):
     return figures + least[1:]
 
 
-SHOWN_CODES = (0, 7)
-
-
-def corner_of(folder, code, vector="vout"):
-    data = measure.read_wrdata(folder / f"ac_code{code}.txt", complex_vectors=(vector,))
-    return measure.f3db(data["frequency"], data[vector]) / 1e6
+SHOWN_CODES = (CODES[0], CODES[-1])
 
 
 def model_cards(workdir, temp, vdd, codes):
@@ -210,15 +248,11 @@ def model_cards(workdir, temp, vdd, codes):
 
 
 def model_bench(workdir, temp, vdd):
-    """The model against the transistors: corners at the picked code and at codes 0 and 7, of
-    which the largest error is judged, the model's 1% THD level at 2 MHz with the transistors'
+    """The model against the transistors: corners at the picked code and at the lowest and
+    highest codes, of which the largest error is judged, the model's 1% THD level at 2 MHz with the transistors'
     THD there, and the dynamic range over the transistors' integrated noise."""
-    code, picked = pick_code(workdir)
+    code, picked, folders = pick_code(workdir)
     figures = [("code", code), ("pick_f3db_mhz", picked)]
-    if (temp, vdd) == (TRIM_TEMP, TRIM_VDD):
-        held = workdir / "pick"
-    else:
-        held = run_deck("ac.sp", workdir / "held", temp, vdd, code)
     cards, details, held_share = model_cards(workdir, temp, vdd, (code, *SHOWN_CODES))
     for stage, (params, checks) in details[code].items():
         figures += [(f"{stage}_{name}", value) for name, value in params.items()
@@ -230,7 +264,7 @@ def model_bench(workdir, temp, vdd):
         folder = model.run_model("model_ac.sp", workdir / f"model_code{shown}", cards[shown])
         data = measure.read_wrdata(folder / "model_ac.txt", complex_vectors=("vout", "vmid"))
         modelled = measure.f3db(data["frequency"], data["vout"]) / 1e6
-        transistors = corner_of(held, shown)
+        transistors = corner_at(workdir, temp, vdd, shown, folders)
         errors[shown] = 100.0 * (modelled / transistors - 1.0)
         suffix = "" if shown == code else f"_code{shown}"
         figures += [(f"transistor_f3db{suffix}_mhz", transistors), (f"model_f3db{suffix}_mhz", modelled),
@@ -262,7 +296,7 @@ def model_sweeps_bench(workdir, temp, vdd):
     """Large-signal sweeps of the model at the picked code, with one transistor run of the two
     tones: HD3 of a 1.0 Vpp tone and the 1% THD level against frequency, HD3 against amplitude
     at 2 MHz, and IM3 and IIP3 of the in-band pairs."""
-    code, picked = pick_code(workdir)
+    code, picked, _ = pick_code(workdir)
     cards, _, held_share = model_cards(workdir, temp, vdd, (code,))
     figures = [("code", code), ("held_current_share", held_share)]
     for mhz in SWEEP_MHZ:
@@ -297,12 +331,12 @@ def main(argv=None):
         if args.kind in ("model", "model_sweeps"):
             post.emit({"model": model_bench, "model_sweeps": model_sweeps_bench}[args.kind](workdir, temp, vdd))
             return 0
-        code, picked = pick_code(workdir)
-        figures = [("code", code), ("pick_f3db_mhz", picked)]
+        code, picked, folders = pick_code(workdir)
+        figures = [("code", code), ("pick_f3db_mhz", picked), ("pick_runs", len(folders))]
 
         if args.kind == "trim":
             folder = run_deck("ac.sp", workdir / "held", temp, vdd, code)
-            data = measure.read_wrdata(folder / f"ac_code{code}.txt", complex_vectors=("vout",))
+            data = measure.read_wrdata(folder / "ac.txt", complex_vectors=("vout",))
             freq, h = data["frequency"], data["vout"]
             stop = measure.stop_band(freq, h)
             figures += [("f3db_mhz", measure.f3db(freq, h) / 1e6),
@@ -312,12 +346,12 @@ def main(argv=None):
                         ("floor_db", stop["floor_db"]), ("floor_mhz", stop["floor_hz"] / 1e6)]
         elif args.kind == "stage3":
             folder = run_deck("ac.sp", workdir / "held", temp, vdd, code)
-            data = measure.read_wrdata(folder / f"poles_code{code}.txt", complex_vectors=("vout", "vmid"))
+            data = measure.read_wrdata(folder / "poles.txt", complex_vectors=("vout", "vmid"))
             figures += [("f3db_mhz", measure.f3db(data["frequency"], data["vmid"]) / 1e6),
                         ("filter_f3db_mhz", measure.f3db(data["frequency"], data["vout"]) / 1e6)]
             netlist = pathlib.Path(environment("SIGNOFF_NETLIST")).read_text()
             folder = run_deck("ac.sp", workdir / "wells", temp, vdd, code, with_wells(netlist))
-            data = measure.read_wrdata(folder / f"poles_code{code}.txt", complex_vectors=("vout", "vmid"))
+            data = measure.read_wrdata(folder / "poles.txt", complex_vectors=("vout", "vmid"))
             figures += [("wells_f3db_mhz", measure.f3db(data["frequency"], data["vmid"]) / 1e6),
                         ("wells_filter_f3db_mhz", measure.f3db(data["frequency"], data["vout"]) / 1e6)]
         else:

@@ -7,7 +7,7 @@ import sys
 
 from jorf import bench, measure, post
 
-CODE = 3
+CODE = 8
 STEP_MV = 100
 REACH_MV = 600
 HALVINGS = 2

@@ -6,10 +6,10 @@ import numpy as np
 
 from jorf import measure
 
-CODES = range(8)
+CODES = range(16)
 FIT_LIMIT_HZ = 200e6
 TARGET_Q = (0.618, 1.618)
-NOMINAL_CODE = 3
+NOMINAL_CODE = 8
 
 
 def fit_poles(freq, h, order, numerator=(2,), limit=FIT_LIMIT_HZ, iterations=20):
@@ -80,10 +80,11 @@ def main(argv=None):
         print("poles: error: no folder given (--dir or $SIGNOFF_DIR)", file=sys.stderr)
         return 2
     try:
-        table = {}
+        table, corners = {}, {}
         for code in CODES:
             data = measure.read_wrdata(os.path.join(folder, f"ac_code{code}.txt"), complex_vectors=("vout",))
             table[code] = filter_poles(data["frequency"], data["vout"])
+            corners[code] = measure.f3db(data["frequency"], data["vout"]) / 1e6
     except (ValueError, OSError, np.linalg.LinAlgError) as error:
         print(f"poles: error: {error}", file=sys.stderr)
         return 1
@@ -96,6 +97,9 @@ def main(argv=None):
     for code, row in table.items():
         print(f"# {code:>4} {row['real_mhz']:9.2f} {row['f0_low_q_mhz']:8.2f} {row['q_low']:6.3f} "
               f"{row['f0_high_q_mhz']:8.2f} {row['q_high']:6.3f}")
+    for code, corner in corners.items():
+        print(f"f3db_code{code}_mhz = {corner:.6g}")
+    print(f"span = {corners[CODES[0]] / corners[CODES[-1]]:.4g}")
     print(f"q_error_pct = {q_error:.4g}")
     print(f"q_spread_pct = {q_spread:.4g}")
     return 0

@@ -5,7 +5,7 @@ import sys
 
 from jorf import measure
 
-CODES = range(8)
+CODES = range(16)
 REJECTION_HZ = 200e6
 NOISE_BAND_HZ = (10e3, 50e6)
 SETTLE_BAND = 0.01

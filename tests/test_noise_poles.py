@@ -245,8 +245,8 @@ def test_poles_with_a_dead_point_fail():
 
 def write_codes(folder, q_scale):
     freq = np.logspace(5, 9, 201)
-    for code in range(8):
-        h = butterworth(freq, 50e6 * (1 + 0.08 * (3 - code)))
+    for code in range(16):
+        h = butterworth(freq, 50e6 * (1 + 0.04 * (8 - code)))
         lines = [" frequency       vout            vout"]
         lines += [f" {f:.8e}  {v.real:.8e}  {v.imag:.8e}" for f, v in zip(freq, h)]
         (folder / f"ac_code{code}.txt").write_text("\n".join(lines) + "\n")

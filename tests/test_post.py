@@ -117,13 +117,13 @@ def test_ac_codes(tmp_path, capsys):
     write_ac(tmp_path / "ac.txt")
     write_ac(tmp_path / "ac_code0.txt", corner=40e6, notch=False)
     freq = ac_sweep()
-    write_wrdata(tmp_path / "ac_code7.txt", "frequency", freq, {"vout": second_order(freq, 60e6, 2.0)})
+    write_wrdata(tmp_path / "ac_code15.txt", "frequency", freq, {"vout": second_order(freq, 60e6, 2.0)})
     code, figures, _ = run("ac", tmp_path, capsys)
     assert code == 0
     assert figures["f3db_code0_mhz"] == pytest.approx(40.0, rel=0.01)
     assert figures["peaking_code0_db"] < 0.01
-    assert figures["peaking_code7_db"] == pytest.approx(6.30, abs=0.05)
-    assert not any("code3" in name for name in figures)
+    assert figures["peaking_code15_db"] == pytest.approx(6.30, abs=0.05)
+    assert not any("code8" in name for name in figures)
 
 
 def test_ac_rejects_real_vector(tmp_path, capsys):
@@ -217,34 +217,34 @@ def test_step(tmp_path, capsys):
     assert 10 < figures["settle_ns"] < 100
 
 
-@pytest.mark.parametrize("gains, worst_code", [((0.9, 1.05), 0), ((1.05, 0.9), 7)])
+@pytest.mark.parametrize("gains, worst_code", [((0.9, 1.05), 0), ((1.05, 0.9), 15)])
 def test_step_codes(tmp_path, capsys, gains, worst_code):
     write_step(tmp_path / "step_code0.txt", gain=gains[0], zeta=0.6)
-    write_step(tmp_path / "step_code7.txt", gain=gains[1], zeta=0.4)
+    write_step(tmp_path / "step_code15.txt", gain=gains[1], zeta=0.4)
     write_step_par(tmp_path)
     code, figures, _ = run("step", tmp_path, capsys)
     assert code == 0
     assert figures["gain_code0_db"] == pytest.approx(20 * math.log10(gains[0]), abs=1e-3)
-    assert figures["gain_code7_db"] == pytest.approx(20 * math.log10(gains[1]), abs=1e-3)
+    assert figures["gain_code15_db"] == pytest.approx(20 * math.log10(gains[1]), abs=1e-3)
     assert figures["overshoot_code0_pct"] == pytest.approx(overshoot(0.6), abs=0.1)
-    assert figures["overshoot_code7_pct"] == pytest.approx(overshoot(0.4), abs=0.1)
+    assert figures["overshoot_code15_pct"] == pytest.approx(overshoot(0.4), abs=0.1)
     assert figures["gain_db"] == figures[f"gain_code{worst_code}_db"]
-    assert figures["overshoot_pct"] == figures["overshoot_code7_pct"]
-    assert figures["settle_ns"] == max(figures["settle_code0_ns"], figures["settle_code7_ns"])
+    assert figures["overshoot_pct"] == figures["overshoot_code15_pct"]
+    assert figures["settle_ns"] == max(figures["settle_code0_ns"], figures["settle_code15_ns"])
 
 
-def test_step_code7_missing(tmp_path, capsys):
+def test_step_highest_code_missing(tmp_path, capsys):
     write_step(tmp_path / "step_code0.txt")
     write_step_par(tmp_path)
     code, figures, error = run("step", tmp_path, capsys)
     assert code != 0 and not figures
-    assert "step_code7.txt" in error
+    assert "step_code15.txt" in error
 
 
 def test_step_both_layouts(tmp_path, capsys):
     write_step(tmp_path / "step.txt")
     write_step(tmp_path / "step_code0.txt")
-    write_step(tmp_path / "step_code7.txt")
+    write_step(tmp_path / "step_code15.txt")
     write_step_par(tmp_path)
     code, figures, _ = run("step", tmp_path, capsys)
     assert code != 0 and not figures
