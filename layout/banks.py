@@ -18,9 +18,9 @@ class Bank:
 SWITCH_LENGTH = 0.45
 
 BANKS = {
-    "c1": Bank(side=11.45, fixed=11, bits=(1, 2, 4, 8), switch_width=16.0, switch_fingers=4),
-    "c2": Bank(side=5.60, fixed=8, bits=(1, 2, 4, 8), switch_width=6.3, switch_fingers=2),
-    "c3": Bank(side=3.80, fixed=9, bits=(1, 2, 4, 8), switch_width=2.3, switch_fingers=1),
+    "c1": Bank(side=12.01, fixed=9, bits=(1, 2, 4, 8), switch_width=16.0, switch_fingers=4),
+    "c2": Bank(side=5.87, fixed=6, bits=(1, 2, 4, 8), switch_width=6.3, switch_fingers=2),
+    "c3": Bank(side=3.99, fixed=7, bits=(1, 2, 4, 8), switch_width=2.3, switch_fingers=1),
 }
 
 # plate nets of each capacitor, less their P or N; C1's switches go to OUT, the others' to VSS

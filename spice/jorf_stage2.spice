@@ -44,22 +44,22 @@ XIB2P20 YP P2P VBP VDD VSS jorf_source_unit
 
 * c1 bank, out to x; switches on the x side, the only one with gate drive at the
 * top of the window, and kept small because their channel capacitance loads x
-XC1P OUTP XP cap_cmim w=25.07u l=25.07u  ; with its bank, spans 1.57 over the codes
-XC1P0 OUTP C1P0 cap_cmim w=4.88u l=4.88u m=1  ; lsb
-XC1P1 OUTP C1P1 cap_cmim w=4.88u l=4.88u m=2
-XC1P2 OUTP C1P2 cap_cmim w=4.88u l=4.88u m=4
-XC1P3 OUTP C1P3 cap_cmim w=4.88u l=4.88u m=8
+XC1P OUTP XP cap_cmim w=26.29u l=26.29u  ; with its bank, spans 1.57 over the codes
+XC1P0 OUTP C1P0 cap_cmim w=5.12u l=5.12u m=1  ; lsb
+XC1P1 OUTP C1P1 cap_cmim w=5.12u l=5.12u m=2
+XC1P2 OUTP C1P2 cap_cmim w=5.12u l=5.12u m=4
+XC1P3 OUTP C1P3 cap_cmim w=5.12u l=5.12u m=8
 XS1P0 C1P0 TRIM0 XP VSS sg13_hv_nmos w=1.50u l=0.45u m=1  ; 2.8k at tt, 7.7k at fast_wcs_hot
 XS1P1 C1P1 TRIM1 XP VSS sg13_hv_nmos w=1.50u l=0.45u m=2
 XS1P2 C1P2 TRIM2 XP VSS sg13_hv_nmos w=1.50u l=0.45u m=4
 XS1P3 C1P3 TRIM3 XP VSS sg13_hv_nmos w=1.50u l=0.45u m=8
 
 * c2 bank, out to ground
-XC2P OUTP VSS cap_cmim w=7.06u l=7.06u  ; with its bank, the adc load and the wiring, spans 2.65 over the codes
-XC2P0 OUTP C2P0 cap_cmim w=9.70u l=9.70u m=1  ; lsb
-XC2P1 OUTP C2P1 cap_cmim w=9.70u l=9.70u m=2
-XC2P2 OUTP C2P2 cap_cmim w=9.70u l=9.70u m=4
-XC2P3 OUTP C2P3 cap_cmim w=9.70u l=9.70u m=8
+XC2P OUTP VSS cap_cmim w=11.09u l=11.09u  ; with its bank, the adc load and the wiring, spans about 2.7 over the codes
+XC2P0 OUTP C2P0 cap_cmim w=10.25u l=10.25u m=1  ; lsb
+XC2P1 OUTP C2P1 cap_cmim w=10.25u l=10.25u m=2
+XC2P2 OUTP C2P2 cap_cmim w=10.25u l=10.25u m=4
+XC2P3 OUTP C2P3 cap_cmim w=10.25u l=10.25u m=8
 XS2P0 C2P0 TRIM0 VSS VSS sg13_hv_nmos w=10u l=0.45u m=1  ; 140 ohm at tt, 215 ohm at slow_bcs_hot
 XS2P1 C2P1 TRIM1 VSS VSS sg13_hv_nmos w=10u l=0.45u m=2
 XS2P2 C2P2 TRIM2 VSS VSS sg13_hv_nmos w=10u l=0.45u m=4
@@ -106,21 +106,21 @@ XIB2N18 YN P2N VBP VDD VSS jorf_source_unit
 XIB2N19 YN P2N VBP VDD VSS jorf_source_unit
 XIB2N20 YN P2N VBP VDD VSS jorf_source_unit
 
-XC1N OUTN XN cap_cmim w=25.07u l=25.07u
-XC1N0 OUTN C1N0 cap_cmim w=4.88u l=4.88u m=1
-XC1N1 OUTN C1N1 cap_cmim w=4.88u l=4.88u m=2
-XC1N2 OUTN C1N2 cap_cmim w=4.88u l=4.88u m=4
-XC1N3 OUTN C1N3 cap_cmim w=4.88u l=4.88u m=8
+XC1N OUTN XN cap_cmim w=26.29u l=26.29u
+XC1N0 OUTN C1N0 cap_cmim w=5.12u l=5.12u m=1
+XC1N1 OUTN C1N1 cap_cmim w=5.12u l=5.12u m=2
+XC1N2 OUTN C1N2 cap_cmim w=5.12u l=5.12u m=4
+XC1N3 OUTN C1N3 cap_cmim w=5.12u l=5.12u m=8
 XS1N0 C1N0 TRIM0 XN VSS sg13_hv_nmos w=1.50u l=0.45u m=1
 XS1N1 C1N1 TRIM1 XN VSS sg13_hv_nmos w=1.50u l=0.45u m=2
 XS1N2 C1N2 TRIM2 XN VSS sg13_hv_nmos w=1.50u l=0.45u m=4
 XS1N3 C1N3 TRIM3 XN VSS sg13_hv_nmos w=1.50u l=0.45u m=8
 
-XC2N OUTN VSS cap_cmim w=7.06u l=7.06u
-XC2N0 OUTN C2N0 cap_cmim w=9.70u l=9.70u m=1
-XC2N1 OUTN C2N1 cap_cmim w=9.70u l=9.70u m=2
-XC2N2 OUTN C2N2 cap_cmim w=9.70u l=9.70u m=4
-XC2N3 OUTN C2N3 cap_cmim w=9.70u l=9.70u m=8
+XC2N OUTN VSS cap_cmim w=11.09u l=11.09u
+XC2N0 OUTN C2N0 cap_cmim w=10.25u l=10.25u m=1
+XC2N1 OUTN C2N1 cap_cmim w=10.25u l=10.25u m=2
+XC2N2 OUTN C2N2 cap_cmim w=10.25u l=10.25u m=4
+XC2N3 OUTN C2N3 cap_cmim w=10.25u l=10.25u m=8
 XS2N0 C2N0 TRIM0 VSS VSS sg13_hv_nmos w=10u l=0.45u m=1
 XS2N1 C2N1 TRIM1 VSS VSS sg13_hv_nmos w=10u l=0.45u m=2
 XS2N2 C2N2 TRIM2 VSS VSS sg13_hv_nmos w=10u l=0.45u m=4

@@ -20,33 +20,33 @@ XMP2P YP VBP P2P VDD sg13_hv_pmos w=9u l=0.45u ng=2 m=15      ; unit: 10 uA
 
 * c1 bank, x to out; switches on the out side, because an on switch's channel
 * capacitance at x would detune the poles with the code, while at out it only adds to c2
-XC1P XP OUTP cap_cmim w=11.45u l=11.45u m=11                    ; top plate on x; whole units of the array's cell
-XC1P0 XP C1P0 cap_cmim w=11.45u l=11.45u m=1                    ; lsb, the array's unit
-XC1P1 XP C1P1 cap_cmim w=11.45u l=11.45u m=2
-XC1P2 XP C1P2 cap_cmim w=11.45u l=11.45u m=4
-XC1P3 XP C1P3 cap_cmim w=11.45u l=11.45u m=8                    ; msb
+XC1P XP OUTP cap_cmim w=12.01u l=12.01u m=9                    ; top plate on x; whole units of the array's cell
+XC1P0 XP C1P0 cap_cmim w=12.01u l=12.01u m=1                    ; lsb, the array's unit
+XC1P1 XP C1P1 cap_cmim w=12.01u l=12.01u m=2
+XC1P2 XP C1P2 cap_cmim w=12.01u l=12.01u m=4
+XC1P3 XP C1P3 cap_cmim w=12.01u l=12.01u m=8                    ; msb
 XS1P0 C1P0 TRIM0 OUTP VSS sg13_hv_nmos w=16u l=0.45u ng=4 m=1 ; 425 ohm at tt, 917 ohm at fast_wcs_hot
 XS1P1 C1P1 TRIM1 OUTP VSS sg13_hv_nmos w=16u l=0.45u ng=4 m=2
 XS1P2 C1P2 TRIM2 OUTP VSS sg13_hv_nmos w=16u l=0.45u ng=4 m=4
 XS1P3 C1P3 TRIM3 OUTP VSS sg13_hv_nmos w=16u l=0.45u ng=4 m=8
 
 * c2 bank, out to ground
-XC2P OUTP VSS cap_cmim w=5.6u l=5.6u m=8                         ; whole units, sized with the extracted output and x loads
-XC2P0 OUTP C2P0 cap_cmim w=5.6u l=5.6u m=1                        ; lsb, the array's unit
-XC2P1 OUTP C2P1 cap_cmim w=5.6u l=5.6u m=2
-XC2P2 OUTP C2P2 cap_cmim w=5.6u l=5.6u m=4
-XC2P3 OUTP C2P3 cap_cmim w=5.6u l=5.6u m=8                        ; msb
+XC2P OUTP VSS cap_cmim w=5.87u l=5.87u m=6                         ; whole units, sized with the extracted output and x loads
+XC2P0 OUTP C2P0 cap_cmim w=5.87u l=5.87u m=1                        ; lsb, the array's unit
+XC2P1 OUTP C2P1 cap_cmim w=5.87u l=5.87u m=2
+XC2P2 OUTP C2P2 cap_cmim w=5.87u l=5.87u m=4
+XC2P3 OUTP C2P3 cap_cmim w=5.87u l=5.87u m=8                        ; msb
 XS2P0 C2P0 TRIM0 VSS VSS sg13_hv_nmos w=6.3u l=0.45u ng=2 m=1 ; 226 ohm at tt, 351 ohm at slow_bcs_hot
 XS2P1 C2P1 TRIM1 VSS VSS sg13_hv_nmos w=6.3u l=0.45u ng=2 m=2
 XS2P2 C2P2 TRIM2 VSS VSS sg13_hv_nmos w=6.3u l=0.45u ng=2 m=4
 XS2P3 C2P3 TRIM3 VSS VSS sg13_hv_nmos w=6.3u l=0.45u ng=2 m=8
 
 * c3 bank, y to ground
-XC3P YP VSS cap_cmim w=3.8u l=3.8u m=9                        ; whole units, sized with the extracted y load
-XC3P0 YP C3P0 cap_cmim w=3.8u l=3.8u m=1                      ; lsb, the array's unit
-XC3P1 YP C3P1 cap_cmim w=3.8u l=3.8u m=2
-XC3P2 YP C3P2 cap_cmim w=3.8u l=3.8u m=4
-XC3P3 YP C3P3 cap_cmim w=3.8u l=3.8u m=8                      ; msb
+XC3P YP VSS cap_cmim w=3.99u l=3.99u m=7                        ; whole units, sized with the extracted y load
+XC3P0 YP C3P0 cap_cmim w=3.99u l=3.99u m=1                      ; lsb, the array's unit
+XC3P1 YP C3P1 cap_cmim w=3.99u l=3.99u m=2
+XC3P2 YP C3P2 cap_cmim w=3.99u l=3.99u m=4
+XC3P3 YP C3P3 cap_cmim w=3.99u l=3.99u m=8                      ; msb
 XS3P0 C3P0 TRIM0 VSS VSS sg13_hv_nmos w=2.3u l=0.45u ng=1 m=1 ; 627 ohm at tt, 974 ohm at slow_bcs_hot
 XS3P1 C3P1 TRIM1 VSS VSS sg13_hv_nmos w=2.3u l=0.45u ng=1 m=2
 XS3P2 C3P2 TRIM2 VSS VSS sg13_hv_nmos w=2.3u l=0.45u ng=1 m=4
@@ -64,31 +64,31 @@ XMC1N XN VBNC N1N VSS sg13_hv_nmos w=4u l=0.45u m=6
 XRP2N VDD P2N VSS rppd w=1u l=77u m=15
 XMP2N YN VBP P2N VDD sg13_hv_pmos w=9u l=0.45u ng=2 m=15
 
-XC1N XN OUTN cap_cmim w=11.45u l=11.45u m=11
-XC1N0 XN C1N0 cap_cmim w=11.45u l=11.45u m=1
-XC1N1 XN C1N1 cap_cmim w=11.45u l=11.45u m=2
-XC1N2 XN C1N2 cap_cmim w=11.45u l=11.45u m=4
-XC1N3 XN C1N3 cap_cmim w=11.45u l=11.45u m=8
+XC1N XN OUTN cap_cmim w=12.01u l=12.01u m=9
+XC1N0 XN C1N0 cap_cmim w=12.01u l=12.01u m=1
+XC1N1 XN C1N1 cap_cmim w=12.01u l=12.01u m=2
+XC1N2 XN C1N2 cap_cmim w=12.01u l=12.01u m=4
+XC1N3 XN C1N3 cap_cmim w=12.01u l=12.01u m=8
 XS1N0 C1N0 TRIM0 OUTN VSS sg13_hv_nmos w=16u l=0.45u ng=4 m=1
 XS1N1 C1N1 TRIM1 OUTN VSS sg13_hv_nmos w=16u l=0.45u ng=4 m=2
 XS1N2 C1N2 TRIM2 OUTN VSS sg13_hv_nmos w=16u l=0.45u ng=4 m=4
 XS1N3 C1N3 TRIM3 OUTN VSS sg13_hv_nmos w=16u l=0.45u ng=4 m=8
 
-XC2N OUTN VSS cap_cmim w=5.6u l=5.6u m=8
-XC2N0 OUTN C2N0 cap_cmim w=5.6u l=5.6u m=1
-XC2N1 OUTN C2N1 cap_cmim w=5.6u l=5.6u m=2
-XC2N2 OUTN C2N2 cap_cmim w=5.6u l=5.6u m=4
-XC2N3 OUTN C2N3 cap_cmim w=5.6u l=5.6u m=8
+XC2N OUTN VSS cap_cmim w=5.87u l=5.87u m=6
+XC2N0 OUTN C2N0 cap_cmim w=5.87u l=5.87u m=1
+XC2N1 OUTN C2N1 cap_cmim w=5.87u l=5.87u m=2
+XC2N2 OUTN C2N2 cap_cmim w=5.87u l=5.87u m=4
+XC2N3 OUTN C2N3 cap_cmim w=5.87u l=5.87u m=8
 XS2N0 C2N0 TRIM0 VSS VSS sg13_hv_nmos w=6.3u l=0.45u ng=2 m=1
 XS2N1 C2N1 TRIM1 VSS VSS sg13_hv_nmos w=6.3u l=0.45u ng=2 m=2
 XS2N2 C2N2 TRIM2 VSS VSS sg13_hv_nmos w=6.3u l=0.45u ng=2 m=4
 XS2N3 C2N3 TRIM3 VSS VSS sg13_hv_nmos w=6.3u l=0.45u ng=2 m=8
 
-XC3N YN VSS cap_cmim w=3.8u l=3.8u m=9
-XC3N0 YN C3N0 cap_cmim w=3.8u l=3.8u m=1
-XC3N1 YN C3N1 cap_cmim w=3.8u l=3.8u m=2
-XC3N2 YN C3N2 cap_cmim w=3.8u l=3.8u m=4
-XC3N3 YN C3N3 cap_cmim w=3.8u l=3.8u m=8
+XC3N YN VSS cap_cmim w=3.99u l=3.99u m=7
+XC3N0 YN C3N0 cap_cmim w=3.99u l=3.99u m=1
+XC3N1 YN C3N1 cap_cmim w=3.99u l=3.99u m=2
+XC3N2 YN C3N2 cap_cmim w=3.99u l=3.99u m=4
+XC3N3 YN C3N3 cap_cmim w=3.99u l=3.99u m=8
 XS3N0 C3N0 TRIM0 VSS VSS sg13_hv_nmos w=2.3u l=0.45u ng=1 m=1
 XS3N1 C3N1 TRIM1 VSS VSS sg13_hv_nmos w=2.3u l=0.45u ng=1 m=2
 XS3N2 C3N2 TRIM2 VSS VSS sg13_hv_nmos w=2.3u l=0.45u ng=1 m=4
