@@ -218,3 +218,41 @@ The first ``make model-sweeps`` stopped at its two-tone step with "the tones are
 multiples of their spacing": 1.9 and 2.1 MHz are 0.2 MHz apart but share a period of 10 us
 only. The measurement now takes the largest frequency of which both tones are multiples
 (0.1 MHz for this pair) and analyses one such period, and a test checks both pairs.
+
+Stage-2 C2 too small for the four-bit span
+------------------------------------------
+The first four-bit sizes kept each capacitor's share of the corner span as in the 3-bit banks
+and stretched it over sixteen codes. Stage 2's C2 bank, which spans a wider ratio than C1 to
+hold Q, then needed a code-0 node of 0.96 pF, below the 1 pF ADC load and the 0.14 pF of wiring
+and wells that it must contain. Stage 2's transconductance was raised by four thirds (eight
+IB1 and twenty IB2 units a half, followers four thirds wider at the same density) and every
+stage-2 capacitor scaled with it, so the drawn C2 keeps about 0.2 pF at code 0. The filter
+draws 0.46 mW more at tt.
+
+Q of the high-Q pair over sixteen codes at the fast and slow corners
+--------------------------------------------------------------------
+Bank weights that held the high-Q pair flat over the codes at tt (1.51 to 1.56 with the
+schematic estimates) let it rise 6.9 % from code 8 to code 0 at fast_hot, where code 0 puts
+the corner at 87 MHz. The rise grows faster than the corner frequency and comes from the
+stage-2 followers' own gate capacitance: with their length at 0.6 um the rise at fast_hot was
+10.5 %, and changes of 25 to 50 % in the stage-2 X, Y and switch loads moved it by less than
+0.5 points. A compensation fixed in the bank weights cannot follow it, because the corner
+frequency of each code differs by 1.5 times between slow_cold and fast_hot. The stage-2
+followers now have the kit's shortest length, 0.4 um, at the same W/L, which took the rise
+at fast_hot to 4.4 %, and the C2 bank's tilt against C1 was set between fast_hot and
+slow_cold rather than at tt. Lower gm/ID in stage 2 (40 um wide followers) took another half
+point off in one run with the schematic estimates, and was not taken, because it raises the
+followers' VSG inside the common-mode window, for which it was not run. Row ``pole_q`` (now at every
+corner over the sixteen codes, bench poles) reads 2.96 % at tt and 4.00 % at worst
+(slow_cold).
+
+First four-bit sizes slow and short of span on the drawn stage
+--------------------------------------------------------------
+Sizes fitted on the schematic, with the extracted node loads of the provisional drawing added
+as capacitors to ground, put the corner at code 8 at 45.2 MHz on the drawn stage against 49.5
+MHz expected, with a span of 1.81 against 1.92 and Q of the high-Q pair 7.7 % low at code 0.
+The bottom-plate nets of the bank units carry 1.7 fF (C3) to 4.4 fF (C1, C2) a unit to VSS,
+which stay on the node through the off switch's junction, and X couples 89 fF to the output
+and the C1 bank nets. None of that was in the estimates. The fixed parts were cut to 9, 6
+and 7 units and the unit sides fitted with the layout drawn and extracted at every step, at
+tt, fast_hot and slow_cold.
