@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/jorf.toml
 
-.PHONY: all setup build tables model layout sizes sim test signoff sweeps crossings cmrange model-sweeps trim-temperature power-corners plots clean
+.PHONY: all setup build tables model layout sizes sim test signoff sweeps crossings cmrange model-sweeps trim-temperature trim-mismatch power-corners plots clean
 
 all: build layout test
 
@@ -110,6 +110,22 @@ trim-temperature: setup build layout
 	done
 	$(PYTHON) scripts/crossings_table.py build/trim_temperature/trim.*.csv --out doc/trim_temperature.csv \
 	  --source "\`make trim-temperature\`, extracted stage 3"
+
+# trimmed corner over 30 mismatch samples at every corner, cold and hot at the corner's own supply,
+# too long for CI; the figures go to doc/trim_mismatch.csv, misses and failed runs included. Six
+# runs at a time, because the target runs alone. Each run also repeats the trim rows' supply ends.
+TRIM_MISMATCH_CORNERS := tt slow_cold fast_hot slow_bcs_hot fast_wcs_hot
+TRIM_MISMATCH_SAMPLES := 30
+TRIM_MISMATCH_JOBS := 6
+trim-mismatch: setup build layout
+	mkdir -p build/trim_mismatch
+	for corner in $(TRIM_MISMATCH_CORNERS); do \
+	  signoff sim $(CONFIG) trim -j $(TRIM_MISMATCH_JOBS) --samples $(TRIM_MISMATCH_SAMPLES) --corner $$corner \
+	    --at temp=-40,125 --out build/trim_mismatch/$$corner > build/trim_mismatch/$$corner.log; \
+	  echo "exit status $$?" >> build/trim_mismatch/$$corner.log; \
+	done
+	$(PYTHON) scripts/trim_mismatch_table.py $(TRIM_MISMATCH_CORNERS:%=build/trim_mismatch/%.log) \
+	  --samples $(TRIM_MISMATCH_SAMPLES) --out doc/trim_mismatch.csv
 
 # supply power at every corner and supply, for the datasheet; the row holds tt alone
 power-corners: setup build layout
