@@ -1,0 +1,190 @@
+import csv
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests/cases"
+sys.path.insert(0, str(ROOT / "scripts"))
+import trim_mismatch_table  # noqa: E402
+
+BOUNDS = (45.0, 55.0)
+RUNS = "tests/cases/trim_mismatch/{corner}/spec/trim/{corner}_temp_{temp}_sample_{sample}"
+
+
+def copied_runs(tmp_path):
+    """The case runs under TMP_PATH as signoff leaves them under the project root, each
+    command.txt of the cases as its run's command.log."""
+    shutil.copytree(CASES / "trim_mismatch", tmp_path / "tests/cases/trim_mismatch")
+    for case in (tmp_path / "tests/cases/trim_mismatch").rglob("command.txt"):
+        case.rename(case.with_suffix(".log"))
+    return {corner: (CASES / "trim_mismatch" / f"{corner}.txt").read_text() for corner in ("tt", "slow_cold")}
+
+
+def command_log(tmp_path, corner, temp, sample):
+    return tmp_path / RUNS.format(corner=corner, temp=temp, sample=sample) / "command.log"
+
+
+def table(tmp_path, logs, samples=3):
+    return [row for text in logs for row in trim_mismatch_table.rows_of_log(text, samples, BOUNDS, tmp_path)]
+
+
+def summary_of(tmp_path, rows):
+    out = tmp_path / "trim_mismatch.csv"
+    trim_mismatch_table.write(out, rows, BOUNDS)
+    lines = out.read_text().splitlines()
+    start = lines.index("# summary for each corner")
+    return {line["corner"]: line for line in csv.DictReader(lines[start + 1:])}
+
+
+# known answer
+
+def test_samples_of_both_corners(tmp_path):
+    logs = copied_runs(tmp_path)
+    rows = table(tmp_path, [logs["tt"]], samples=2) + table(tmp_path, [logs["slow_cold"]])
+    found = [(row["corner"], row["temp_c"], row["vdd_v"], row["sample"], row.get("code"), row.get("f3db_mhz"),
+              row["status"]) for row in rows]
+    assert found == [
+        ("tt", 27.0, 3.3, 1, 4.0, 51.0157, "met"),
+        ("tt", 27.0, 3.3, 2, 4.0, 50.3964, "met"),
+        ("slow_cold", -40.0, 3.0, 1, 2.0, 49.2386, "met"),
+        ("slow_cold", -40.0, 3.0, 2, 1.0, 50.8841, "met"),
+        ("slow_cold", -40.0, 3.0, 3, 3.0, 49.612, "met"),
+        ("slow_cold", 125.0, 3.0, 1, 2.0, 47.7519, "met"),
+        ("slow_cold", 125.0, 3.0, 2, None, None, "failed: ngspice failed in "
+         "build/trim_mismatch/slow_cold/spec/trim/slow_cold_temp_125.0_sample_2/held: exit 1"),
+        ("slow_cold", 125.0, 3.0, 3, 3.0, 44.9634, "missed"),
+    ]
+    assert rows[0]["pick_f3db_mhz"] == 51.0375
+
+
+def test_summary_of_each_corner(tmp_path):
+    logs = copied_runs(tmp_path)
+    rows = table(tmp_path, [logs["tt"]], samples=2) + table(tmp_path, [logs["slow_cold"]])
+    summary = summary_of(tmp_path, rows)
+    assert list(summary) == ["tt", "slow_cold"]
+    assert summary["tt"] == {"corner": "tt", "runs": "2", "failed": "0", "least_f3db_mhz": "50.3964",
+                             "least_at": "27 C sample 2", "greatest_f3db_mhz": "51.0157",
+                             "greatest_at": "27 C sample 1", "codes": "4", "missed": "0"}
+    assert summary["slow_cold"] == {"corner": "slow_cold", "runs": "6", "failed": "1", "least_f3db_mhz": "44.9634",
+                                    "least_at": "125 C sample 3", "greatest_f3db_mhz": "50.8841",
+                                    "greatest_at": "-40 C sample 2", "codes": "1 2 3", "missed": "1"}
+
+
+def test_a_corner_twice_the_target_is_missed(tmp_path):
+    logs = copied_runs(tmp_path)
+    path = command_log(tmp_path, "tt", "27.0", 2)
+    path.write_text(path.read_text().replace("f3db_mhz = 50.3964", "f3db_mhz = 100.793"))
+    text = logs["tt"].replace("f3db_mhz=50.396..51.016", "f3db_mhz=51.016..100.79")
+    rows = table(tmp_path, [text], samples=2)
+    assert [row["status"] for row in rows] == ["met", "missed"]
+    assert summary_of(tmp_path, rows)["tt"]["missed"] == "1"
+
+
+@pytest.mark.parametrize("swapped", [False, True])
+def test_least_and_greatest_in_either_order(tmp_path, swapped):
+    logs = copied_runs(tmp_path)
+    if swapped:
+        first, second = command_log(tmp_path, "tt", "27.0", 1), command_log(tmp_path, "tt", "27.0", 2)
+        texts = first.read_text(), second.read_text()
+        first.write_text(texts[1])
+        second.write_text(texts[0])
+    summary = summary_of(tmp_path, table(tmp_path, [logs["tt"]], samples=2))["tt"]
+    assert (summary["least_f3db_mhz"], summary["greatest_f3db_mhz"]) == ("50.3964", "51.0157")
+    assert (summary["least_at"], summary["greatest_at"]) == (
+        ("27 C sample 1", "27 C sample 2") if swapped else ("27 C sample 2", "27 C sample 1"))
+
+
+def test_the_file_begins_with_its_origin(tmp_path, monkeypatch):
+    logs = copied_runs(tmp_path)
+    (tmp_path / "slow_cold.log").write_text(logs["slow_cold"])
+    monkeypatch.chdir(tmp_path)
+    out = tmp_path / "trim_mismatch.csv"
+    config = str(ROOT / "signoff/jorf.toml")
+    assert trim_mismatch_table.main(["slow_cold.log", "--samples", "3", "--config", config, "--out", str(out)]) == 0
+    lines = out.read_text().splitlines()
+    assert lines[0].startswith("# generated by scripts/trim_mismatch_table.py from `make trim-mismatch`")
+    assert lines[1] == ",".join(trim_mismatch_table.COLUMNS)
+    assert len(lines) == 2 + 6 + 3
+
+
+# missing or garbled input
+
+def test_a_missing_run_fails(tmp_path):
+    logs = copied_runs(tmp_path)
+    command_log(tmp_path, "slow_cold", "-40.0", 2).unlink()
+    with pytest.raises(OSError):
+        table(tmp_path, [logs["slow_cold"]])
+
+
+def test_fewer_or_more_samples_than_asked_fail(tmp_path):
+    logs = copied_runs(tmp_path)
+    with pytest.raises(OSError):
+        table(tmp_path, [logs["slow_cold"]], samples=4)
+    with pytest.raises(ValueError, match="more samples"):
+        table(tmp_path, [logs["slow_cold"]], samples=2)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("f3db_mhz = 49.2386", "f3db_mhz = 49.2x86", "not 'name = number'"),
+    ("f3db_mhz = 49.2386", "f3db_mhz = nan", "not 'name = number'"),
+    ("f3db_mhz = 49.2386\n", "", "no f3db_mhz"),
+    ("code = 2", "code = 16", "not one of 0 to 15"),
+    ("code = 2", "code = 1.5", "not one of 0 to 15"),
+])
+def test_a_garbled_run_fails(tmp_path, old, new, message):
+    logs = copied_runs(tmp_path)
+    path = command_log(tmp_path, "slow_cold", "-40.0", 1)
+    assert old in path.read_text()
+    path.write_text(path.read_text().replace(old, new))
+    with pytest.raises(ValueError, match=message):
+        table(tmp_path, [logs["slow_cold"]])
+
+
+def test_a_run_that_the_log_counts_as_measured_must_have_figures(tmp_path):
+    logs = copied_runs(tmp_path)
+    command_log(tmp_path, "slow_cold", "-40.0", 1).write_text("")
+    with pytest.raises(ValueError, match="failed runs"):
+        table(tmp_path, [logs["slow_cold"]])
+
+
+def test_a_failed_run_that_the_log_does_not_count_fails(tmp_path):
+    logs = copied_runs(tmp_path)
+    path = command_log(tmp_path, "slow_cold", "125.0", 2)
+    path.write_text(command_log(tmp_path, "slow_cold", "125.0", 3).read_text())
+    with pytest.raises(ValueError, match="runs failed"):
+        table(tmp_path, [logs["slow_cold"]])
+
+
+def test_a_log_that_disagrees_with_its_runs_fails(tmp_path):
+    logs = copied_runs(tmp_path)
+    with pytest.raises(ValueError, match="differs"):
+        table(tmp_path, [logs["slow_cold"].replace("f3db_mhz=49.239..50.884", "f3db_mhz=49.239..51.884")])
+
+
+def test_a_run_at_another_supply_fails(tmp_path):
+    logs = copied_runs(tmp_path)
+    header = command_log(tmp_path, "slow_cold", "-40.0", 1).parent / "header.spice"
+    header.write_text(header.read_text().replace(".param vdd=3.0\n", ""))
+    with pytest.raises(ValueError, match="vdd"):
+        table(tmp_path, [logs["slow_cold"]])
+
+
+@pytest.mark.parametrize("cut", ["exit status", "runs in", "mismatch:"])
+def test_a_log_cut_short_fails(tmp_path, cut):
+    logs = copied_runs(tmp_path)
+    text = "\n".join(line for line in logs["slow_cold"].splitlines() if cut not in line) + "\n"
+    with pytest.raises(ValueError):
+        table(tmp_path, [text])
+
+
+def test_a_missing_log_or_row_fails(tmp_path):
+    out = str(tmp_path / "out.csv")
+    assert trim_mismatch_table.main([str(tmp_path / "missing.log"), "--samples", "3", "--out", out,
+                                     "--config", str(ROOT / "signoff/jorf.toml")]) == 1
+    (tmp_path / "other.toml").write_text('[[spec]]\nname = "corner_trimmed"\nmin = 45.0\nmax = 55.0\n')
+    with pytest.raises(ValueError, match="corner_trimmed_mismatch"):
+        trim_mismatch_table.limits(tmp_path / "other.toml")
+    assert not (tmp_path / "out.csv").exists()
