@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import trim_mismatch_table  # noqa: E402
 
 BOUNDS = (45.0, 55.0)
-RUNS = "tests/cases/trim_mismatch/{corner}/spec/trim/{corner}_temp_{temp}_sample_{sample}"
+RUNS = "tests/cases/trim_mismatch/{corner}/runs/trim/{corner}_temp_{temp}_sample_{sample}"
 
 
 def copied_runs(tmp_path):
