@@ -111,9 +111,10 @@ trim-temperature: setup build layout
 	$(PYTHON) scripts/crossings_table.py build/trim_temperature/trim.*.csv --out doc/trim_temperature.csv \
 	  --source "\`make trim-temperature\`, extracted stage 3"
 
-# trimmed corner over 30 mismatch samples at every corner, cold and hot at the corner's own supply,
+# trimmed corner over 30 mismatch samples at every corner, cold and hot on the corner's own supply,
 # too long for CI; the figures go to doc/trim_mismatch.csv, misses and failed runs included. Six
-# runs at a time, because the target runs alone. Each run also repeats the trim rows' supply ends.
+# runs at a time, because the target runs alone. The trim bench's other rows add their supply ends
+# at each temperature (four runs a corner), which the table leaves out.
 TRIM_MISMATCH_CORNERS := tt slow_cold fast_hot slow_bcs_hot fast_wcs_hot
 TRIM_MISMATCH_SAMPLES := 30
 TRIM_MISMATCH_JOBS := 6

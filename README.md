@@ -135,6 +135,7 @@ A row of signoff/pending under which a check fails turns the verdict into SIGNOF
 | `make cmrange` | the input common-mode range around VCMI and the common-mode levels at every corner and supply end, into doc/cmrange.csv (about 40 minutes) |
 | `make model-sweeps` | the model bench and the model's large-signal sweeps with their transistor check points at every corner, into doc/model.csv and doc/model_sweeps.csv (about 15 minutes) |
 | `make trim-temperature` | the trimmed corner from -40 to 125 C at every corner, into doc/trim_temperature.csv |
+| `make trim-mismatch` | the trimmed corner over 30 mismatch samples at every corner, at -40 and 125 C on the corner's own supply, into doc/trim_mismatch.csv (estimated at about 90 minutes on 6 cores, from 320 runs of about 100 s each) |
 | `make power-corners` | supply power at every corner and supply, into doc/power.csv |
 | `make plots` | the datasheet's plots from the tables in doc/, the noise run at tt and the layout |
 
