@@ -21,11 +21,10 @@ vsn sn vcmi dc 0 ac -0.5
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(xdut.midp) v(xdut.midn) @n.xdut.xbias.xmp1.nsg13_hv_pmos[ids]
-op
+save v(outp) v(outn) v(xdut.midp) v(xdut.midn)
+ac dec 40 100k 1g
 let core_ua = @n.xdut.xbias.xmp1.nsg13_hv_pmos[ids] * 1e6
 echo "core_ua = $&core_ua"
-ac dec 40 100k 1g
 let vout = v(outp) - v(outn)
 let vmid = v(xdut.midp) - v(xdut.midn)
 wrdata ac.txt vout

@@ -31,8 +31,6 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let vout = v(outp) - v(outn)
   wrdata ac_code{$code}.txt vout
 end
-
-op
 let core_ua = @n.xdut.xbias.xmp1.nsg13_hv_pmos[ids] * 1e6
 echo "core_ua = $&core_ua"
 .endc

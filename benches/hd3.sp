@@ -20,12 +20,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn)
-op
-let core_ua = @n.xdut.xbias.xmp1.nsg13_hv_pmos[ids] * 1e6
-echo "core_ua = $&core_ua"
-
 * one period to settle, two analysed
 tran 0.5n 1.5u 0 0.5n
+let core_ua = @n.xdut.xbias.xmp1.nsg13_hv_pmos[ids] * 1e6
+echo "core_ua = $&core_ua"
 let vout = v(outp) - v(outn)
 wrdata hd3.txt vout
 echo "f0 = 2e6" > hd3.par

@@ -19,12 +19,10 @@ vsn sn vcmi dc 0 ac -0.5
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-op
-let core_ua = @n.xdut.xbias.xmp1.nsg13_hv_pmos[ids] * 1e6
-echo "core_ua = $&core_ua"
-
 * the sweep runs past 50 MHz so that the band edge is interpolated, not extrapolated
 noise v(outp,outn) vsp dec 50 10k 100meg 1
+let core_ua = @n.xdut.xbias.xmp1.nsg13_hv_pmos[ids] * 1e6
+echo "core_ua = $&core_ua"
 setplot noise1
 let onoise = onoise_spectrum
 wrdata noise.txt onoise

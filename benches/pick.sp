@@ -21,11 +21,10 @@ vsn sn vcmi dc 0 ac -0.5
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) @n.xdut.xbias.xmp1.nsg13_hv_pmos[ids]
-op
+save v(outp) v(outn)
+ac dec 40 100k 120meg
 let core_ua = @n.xdut.xbias.xmp1.nsg13_hv_pmos[ids] * 1e6
 echo "core_ua = $&core_ua"
-ac dec 40 100k 120meg
 let vout = v(outp) - v(outn)
 wrdata ac.txt vout
 .endc
