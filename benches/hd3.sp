@@ -9,20 +9,23 @@ jorf third harmonic, 1.0 Vpp differential at 2 MHz through 200 ohm
 .include spice/jorf_stage2.spice
 .include spice/jorf.spice
 .include benches/fixture.spice
-.param vdd=3.3 code=3 freq=2meg amp=0.25
+.param vdd=3.3 code=3 freq=2meg amp=0.25 cm=0
 
 vdd vdd 0 {vdd}
-vsp sp vcmi sin(0 {amp} {freq})
-vsn sn vcmi sin(0 {-amp} {freq})
+* cm moves both inputs off the common-mode reference
+vsp sp vcmi sin({cm} {amp} {freq})
+vsn sn vcmi sin({cm} {-amp} {freq})
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn)
+save v(outp) v(outn) v(vcmi)
 op
 let core_ua = @n.xdut.xbias.xmp1.nsg13_hv_pmos[ids] * 1e6
 echo "core_ua = $&core_ua"
+let vcmi = v(vcmi)
+echo "vcmi = $&vcmi"
 
 * one period to settle, two analysed
 tran 0.5n 1.5u 0 0.5n

@@ -3,7 +3,7 @@
 .subckt jorf VDD VSS INP INN OUTP OUTN VCMI TRIM0 TRIM1 TRIM2
 XBIAS VPB VDD VSS jorf_bias
 XMIRROR VPB VBN VBNC VBP VBPC VDD VSS jorf_mirror
-XVCM VBP VBPC VCMI VDD VSS jorf_vcm
+XVCM VBP VBPC VCMI VCMI VDD VSS jorf_vcm
 XSTAGE3 INP INN MIDP MIDN TRIM0 TRIM1 TRIM2 VBN VBNC VBP VDD VSS jorf_stage3
 XSTAGE2 MIDP MIDN OUTP OUTN TRIM0 TRIM1 TRIM2 VBN VBNC VBP VDD VSS jorf_stage2
 .ends jorf

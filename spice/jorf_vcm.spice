@@ -1,6 +1,6 @@
-* jorf_vcm: input common-mode reference at the window centre, VDD - 2 V1 - V3/2
+* jorf_vcm: input common-mode reference, a replica divider behind a unity-gain buffer
 
-.subckt jorf_vcm VBP VBPC VCMI VDD VSS
+.subckt jorf_vcm VBP VBPC VCMI VCMS VDD VSS
 
 * local nmos mirror, fed by one source unit
 XRPR VDD P0R VSS rppd w=1u l=77u                           ; source unit, 10 uA
@@ -19,8 +19,24 @@ XMB3 B1 B1 VDD VDD sg13_hv_pmos w=0.87u l=0.45u            ; m3 density, 10 uA
 XMB1 B B B1 B1 sg13_hv_pmos w=7.27u l=0.45u                ; m1 density, own n-well
 XMNB B NR VSS VSS sg13_hv_nmos w=4u l=2u
 
-* midpoint; the divider is the only load on VCMI, so no branch current mismatch reaches it
-XRA A VCMI VSS rppd w=0.5u l=424u
-XRB VCMI B VSS rppd w=0.5u l=346u
+* divider; the buffer's gate is its only load, so no branch current mismatch reaches the tap
+XRA A TAP VSS rppd w=0.5u l=424u
+XRB TAP B VSS rppd w=0.5u l=346u
+XCT TAP VDD cap_cmim w=26u l=26u                           ; 1 pF; holds the tap against the pair's Cgs, which would halve the loop gain near 10 MHz
+
+* buffer tail, six source units
+XRPT VDD PT VSS rppd w=1u l=77u m=6                        ; unit: 20k, 10 uA
+XMPT T VBP PT VDD sg13_hv_pmos w=9u l=0.45u ng=2 m=6       ; unit: 10 uA, no cascode, as the tail needs VCMI + VSG + 0.4 V only
+
+* pmos pair, as the tap runs from 0.7 V to 1.8 V over the corners and an nmos pair would not start below 1.1 V
+XMI1 D1 TAP T T sg13_hv_pmos w=160u l=1u ng=16            ; 30 uA, gm 0.4 mS at tt for 2.5 kOhm; 1 um long, so the 1 V drain step to VCMI costs under 5 mV of offset
+XMI2 VCMI VCMS T T sg13_hv_pmos w=160u l=1u ng=16         ; same well as XMI1, tied to the tail
+
+* nmos mirror load
+XMM1 D1 D1 VSS VSS sg13_hv_nmos w=20u l=2u ng=4            ; VGS under 0.9 V leaves the pair its VSD at a 0.6 V tap; long for the offset
+XMM2 VCMI D1 VSS VSS sg13_hv_nmos w=20u l=2u ng=4
+
+* dominant pole on the output; an external load capacitance only adds to it
+XCC VCMI VSS cap_cmim w=26u l=26u                          ; 1 pF, top plate on VCMI
 
 .ends jorf_vcm
