@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/jorf.toml
 
-.PHONY: all setup build tables model layout sizes sim test signoff sweeps crossings cmrange model-sweeps trim-temperature power-corners plots clean
+.PHONY: all setup build tables model layout sizes sim test signoff sweeps crossings cmrange model-sweeps trim-temperature power-corners hd3-cm plots clean
 
 all: build layout test
 
@@ -118,6 +118,21 @@ power-corners: setup build layout
 	  --out build/power_corners/run > build/power_corners/power.log; echo "exit status $$?" >> build/power_corners/power.log
 	$(PYTHON) scripts/crossings_table.py build/power_corners/run/spec/values.csv --out doc/power.csv \
 	  --source "\`make power-corners\`, extracted stage 3"
+
+# hd3 with the inputs 100 mV below and above VCMI at every corner and supply and temperature end,
+# of which CI runs 125 C and 3.6 V only; the figures go to doc/hd3_cm.csv, misses included. One run
+# at a time, because each run keeps two ngspice processes busy.
+HD3_CM_CORNERS := tt slow_cold fast_hot slow_bcs_hot fast_wcs_hot
+hd3-cm: setup build layout
+	mkdir -p build/hd3_cm
+	for corner in $(HD3_CM_CORNERS); do \
+	  signoff sim $(CONFIG) hd3_cm -j 1 --samples 0 --corner $$corner --at temp=-40,125 --at vdd=3.0,3.6 \
+	    --out build/hd3_cm/$$corner > build/hd3_cm/$$corner.log; \
+	  echo "exit status $$?" >> build/hd3_cm/$$corner.log; \
+	  cp build/hd3_cm/$$corner/spec/values.csv build/hd3_cm/hd3_cm.$$corner.csv || exit 1; \
+	done
+	$(PYTHON) scripts/crossings_table.py build/hd3_cm/hd3_cm.*.csv --out doc/hd3_cm.csv \
+	  --source "\`make hd3-cm\`, extracted stage 3"
 
 # datasheet plots: the eight codes at tt from the ac run of `make sim`, the noise density at
 # tt, and the recorded tables of `make trim-temperature` and `make model-sweeps`

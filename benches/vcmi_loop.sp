@@ -34,8 +34,7 @@ let level = v(vcmi)
 echo "vcmi = $&level"
 let offset_mv = (v(vcmi) - v(xvcm.tap)) * 1e3
 echo "buffer_offset_mv = $&offset_mv"
-let target = level * 0.99
-set settled_level = $&target
+set settled_level = $&level
 
 ac dec 40 1k 10g
 let gain = -v(vcmi) / v(vcms)
@@ -50,15 +49,16 @@ echo "loop_gain_db = $&dc_gain_db"
 echo "unity_mhz = $&unity_mhz"
 echo "phase_margin_deg = $&phase_margin_deg"
 
-* start-up: time after the ramp ends at 1 us until vcmi last crosses 99 % of its operating point
+* start-up: time after the ramp ends at 1 us until vcmi stays within 1 % of its operating point
 tran 5n 20u
-meas tran settle_time when v(vcmi_ramp)=$settled_level cross=last
+let deviation = abs(v(vcmi_ramp) / $settled_level - 1)
+meas tran settle_time when deviation=0.01 cross=last
 meas tran late_level avg v(vcmi_ramp) from=18u to=20u
 let settle_us = settle_time * 1e6 - 1
 if settle_us lt 0
   let settle_us = 0
 end
-let end_error_mv = (late_level - op1.level) * 1e3
+let end_error_mv = (late_level - $settled_level) * 1e3
 echo "settle_us = $&settle_us"
 echo "end_error_mv = $&end_error_mv"
 .endc
