@@ -218,3 +218,33 @@ The first ``make model-sweeps`` stopped at its two-tone step with "the tones are
 multiples of their spacing": 1.9 and 2.1 MHz are 0.2 MHz apart but share a period of 10 us
 only. The measurement now takes the largest frequency of which both tones are multiples
 (0.1 MHz for this pair) and analyses one such period, and a test checks both pairs.
+
+Buffer pair in triode at slow MOS with bcs resistors, hot
+---------------------------------------------------------
+The first VCMI buffer loaded its PMOS pair with an NMOS mirror of 4 um by 2 um devices. At
+slow_bcs_hot, 125 C and 3.0 V, the tail carries 91 uA, the mirror diode needed 1.39 V of VGS,
+and the pair device on the diode side kept 0.05 V of VSD (0.15 V into triode) with the tap at
+0.697 V. VCMI sat 87 mV above the tap and the output impedance rose to 4.88 kOhm, a 9.8 mV
+shift for 2 uA (vcmi_load bench). The mirror devices are now 20 um wide, which holds their VGS
+near 0.82 V there and leaves the pair 0.36 V of margin.
+
+Systematic offset of the VCMI buffer
+------------------------------------
+The buffer's output side holds VCMI (up to 1.79 V) on its mirror device and its pair device,
+while the diode side sits at one NMOS VGS, about 1 V lower. With a 0.45 um pair and a 1 um
+mirror, the channel-length modulation of that step made an offset of -13.4 mV at fast_wcs_hot,
+125 C and 3.6 V (vcmi_loop bench), against +2.0 mV at slow_bcs_hot, 125 C and 3.0 V, and the
+headroom row fell from 62.2 to 53.8 mV there. The mirror is now 2 um long and the pair 1 um
+long at twice the width, which brings the offset to -4.2 to +1.5 mV over the corners and ends
+and the headroom row back to 58.0 mV.
+
+Buffer phase margin lost to the divider tap
+-------------------------------------------
+The 1 um pair first gave a phase margin of 60.7 degrees at fast_wcs_hot, 125 C and 3.6 V
+(vcmi_loop bench), and a 2 pF output capacitor lowered it to 57.7 degrees instead of raising
+it. The tap behind the pair's gate has about 100 kOhm of source impedance, so above a few MHz
+the pair's gate-source capacitance made the tap follow the tail node, the diode-side device
+stopped conducting signal and the loop lost half its gain, with a pole-zero pair near the unity
+gain frequency. A 1 pF capacitor now holds the tap to VDD, which the window follows as well.
+The output capacitor is 1 pF again and the phase margin is 73 to 77 degrees at every corner and
+end.
