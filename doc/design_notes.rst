@@ -225,8 +225,8 @@ The first VCMI buffer loaded its PMOS pair with an NMOS mirror of 4 um by 2 um d
 slow_bcs_hot, 125 C and 3.0 V, the tail carries 91 uA, the mirror diode needed 1.39 V of VGS,
 and the pair device on the diode side kept 0.05 V of VSD (0.15 V into triode) with the tap at
 0.697 V. VCMI sat 87 mV above the tap and the output impedance rose to 4.88 kOhm, a 9.8 mV
-shift for 2 uA (vcmi_load bench). The mirror devices are now 20 um wide, which holds their VGS
-near 0.82 V there and leaves the pair 0.36 V of margin.
+shift for 2 uA (vcmi_load bench). The mirror devices are now 20 um wide (and 2 um long, as
+below), which holds their VGS at 0.92 V there and leaves the pair 0.29 V of margin.
 
 Systematic offset of the VCMI buffer
 ------------------------------------
@@ -248,3 +248,19 @@ stopped conducting signal and the loop lost half its gain, with a pole-zero pair
 gain frequency. A 1 pF capacitor now holds the tap to VDD, which the window follows as well.
 The output capacitor is 1 pF again and the phase margin is 73 to 77 degrees at every corner and
 end.
+
+HD3 below VCMI at fast MOS, hot
+-------------------------------
+With the inputs 100 mV below VCMI, HD3 of the 1.0 Vpp, 2 MHz tone misses -50 dBc at
+fast_wcs_hot, 125 C (-45.9 dBc at 3.6 V, -47.2 dBc at 3.0 V) and at fast_hot, 125 C and 3.6 V
+(-48.8 dBc), while 100 mV above VCMI it is -62.5 dBc or lower everywhere (``make hd3-cm``,
+doc/hd3_cm.csv). The low side is limited by stage-3 M1, which reaches triode on the negative
+input peak. At fast_wcs_hot, 125 C and 3.6 V, the hd3 bench with both inputs moved off VCMI
+reads -46.5, -52.2, -57.6, -62.2, -64.4, -60.2 and -51.6 dBc from -100 to +200 mV in 50 mV
+steps, so HD3 is centred about 70 mV above VCMI and holds -50 dBc at +-100 mV only for a VCMI
+28 to 110 mV higher. The own row ``headroom`` there reads 62.2 mV at VCMI, 48.1 mV at +25 mV
+and 22.8 mV at +50 mV (stage-2 M2), and 13.9 mV at -50 mV (stage-3 M1), so it holds 50 mV
+only within about -2 to +23 mV. The two ranges do not overlap, and no VCMI level meets both at
+that end. VCMI is left at the tap of the replica divider, the headroom row's worst is 58.0 mV,
+and the rows ``hd3_cm_low`` at fast_wcs_hot and fast_hot stay missed. The fix lies in the
+stages' common-mode window at fast MOS and 125 C, not in jorf_vcm.

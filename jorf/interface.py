@@ -8,7 +8,7 @@ import sys
 
 from jorf import bench, post
 
-CM_V = {"low": -0.1, "high": 0.1}
+CM_OFFSET_V = {"low": -0.1, "high": 0.1}
 WORKERS = 2
 
 
@@ -45,13 +45,13 @@ def hd3_cm(workdir, temp, vdd):
     figures = [("code", code), ("pick_f3db_mhz", picked)]
 
     def tone(side):
-        folder = bench.run_deck("hd3.sp", workdir / f"hd3_{side}", temp, vdd, code, params={"cm": CM_V[side]})
+        folder = bench.run_deck("hd3.sp", workdir / f"hd3_{side}", temp, vdd, code, params={"cm": CM_OFFSET_V[side]})
         return folder, dict(post.KINDS["hd3"](str(folder)))["hd3_dbc"]
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        runs = dict(zip(CM_V, pool.map(tone, CM_V)))
+        runs = dict(zip(CM_OFFSET_V, pool.map(tone, CM_OFFSET_V)))
     results = {side: hd3 for side, (_, hd3) in runs.items()}
-    for side in CM_V:
+    for side in CM_OFFSET_V:
         figures.append((f"hd3_{side}_dbc", results[side]))
     side, worst = worst_hd3(results)
     figures += [("hd3_cm_worst_dbc", worst), (f"# worse side: {side}", None)]

@@ -33,7 +33,7 @@ XMI1 D1 TAP T T sg13_hv_pmos w=160u l=1u ng=16            ; 30 uA, gm 0.4 mS at 
 XMI2 VCMI VCMS T T sg13_hv_pmos w=160u l=1u ng=16         ; same well as XMI1, tied to the tail
 
 * nmos mirror load
-XMM1 D1 D1 VSS VSS sg13_hv_nmos w=20u l=2u ng=4            ; VGS under 0.9 V leaves the pair its VSD at a 0.6 V tap; long for the offset
+XMM1 D1 D1 VSS VSS sg13_hv_nmos w=20u l=2u ng=4            ; VGS 0.92 V at 91 uA keeps the pair 0.29 V out of triode at a 0.7 V tap; long for the offset
 XMM2 VCMI D1 VSS VSS sg13_hv_nmos w=20u l=2u ng=4
 
 * dominant pole on the output; an external load capacitance only adds to it
