@@ -255,8 +255,8 @@ With the inputs 100 mV below VCMI, HD3 of the 1.0 Vpp, 2 MHz tone misses -50 dBc
 fast_wcs_hot, 125 C (-45.9 dBc at 3.6 V, -47.2 dBc at 3.0 V) and at fast_hot, 125 C and 3.6 V
 (-48.8 dBc), while 100 mV above VCMI it is -62.5 dBc or lower everywhere (``make hd3-cm``,
 doc/hd3_cm.csv). The low side is limited by stage-3 M1, which reaches triode on the negative
-input peak. At fast_wcs_hot, 125 C and 3.6 V, the hd3 bench with both inputs moved off VCMI
-reads -46.5, -52.2, -57.6, -62.2, -64.4, -60.2 and -51.6 dBc from -100 to +200 mV in 50 mV
+input peak. At fast_wcs_hot, 125 C and 3.6 V, with VCMI still taken straight from the divider
+tap, the hd3 bench with both inputs moved off VCMI reads -46.5, -52.2, -57.6, -62.2, -64.4, -60.2 and -51.6 dBc from -100 to +200 mV in 50 mV
 steps, so HD3 is centred about 70 mV above VCMI and holds -50 dBc at +-100 mV only for a VCMI
 28 to 110 mV higher. The own row ``headroom`` there reads 62.2 mV at VCMI, 48.1 mV at +25 mV
 and 22.8 mV at +50 mV (stage-2 M2), and 13.9 mV at -50 mV (stage-3 M1), so it holds 50 mV
