@@ -16,18 +16,18 @@ PERIODS = 2
 # log figures
 
 def test_log_value_reads_the_named_line():
-    assert interface.log_value(CASES / "hd3_run.log", "vcmi") == pytest.approx(1.78622)
-    assert interface.log_value(CASES / "hd3_run.log", "core_ua") == pytest.approx(42.6049)
+    assert interface.log_value(CASES / "hd3_run.txt", "vcmi") == pytest.approx(1.78622)
+    assert interface.log_value(CASES / "hd3_run.txt", "core_ua") == pytest.approx(42.6049)
 
 
 def test_log_value_fails_on_a_missing_name():
     with pytest.raises(ValueError, match="0 lines"):
-        interface.log_value(CASES / "hd3_run.log", "vcmi_shift_mv")
+        interface.log_value(CASES / "hd3_run.txt", "vcmi_shift_mv")
 
 
 def test_log_value_fails_on_a_garbled_number():
     with pytest.raises(ValueError):
-        interface.log_value(CASES / "hd3_run_garbled.log", "vcmi")
+        interface.log_value(CASES / "hd3_run_garbled.txt", "vcmi")
 
 
 def test_log_value_fails_on_a_repeated_name(tmp_path):
@@ -68,7 +68,7 @@ def tone(folder, hd3_dbc):
     (folder / "hd3.par").write_text(f"f0 = {F0:g}\nperiods = {PERIODS}\n")
 
 
-def fake_runs(monkeypatch, levels, log=CASES / "hd3_run.log"):
+def fake_runs(monkeypatch, levels, log=CASES / "hd3_run.txt"):
     """run_deck stand-in: a tone whose HD3 is levels[cm], with the given log."""
     asked = []
 
@@ -105,7 +105,7 @@ def test_hd3_cm_worst_follows_the_higher_side(tmp_path, monkeypatch):
 
 
 def test_hd3_cm_fails_when_the_log_has_no_level(tmp_path, monkeypatch):
-    fake_runs(monkeypatch, {-0.1: -60.0, 0.1: -60.0}, log=CASES / "hd3_run_garbled.log")
+    fake_runs(monkeypatch, {-0.1: -60.0, 0.1: -60.0}, log=CASES / "hd3_run_garbled.txt")
     with pytest.raises(ValueError):
         interface.hd3_cm(tmp_path, 125.0, 3.6)
 
