@@ -19,7 +19,7 @@ SWITCH_LENGTH = 0.45
 
 BANKS = {
     "c1": Bank(side=12.01, fixed=9, bits=(1, 2, 4, 8), switch_width=16.0, switch_fingers=4),
-    "c2": Bank(side=5.87, fixed=6, bits=(1, 2, 4, 8), switch_width=6.3, switch_fingers=2),
+    "c2": Bank(side=5.87, fixed=5, bits=(1, 2, 4, 8), switch_width=6.3, switch_fingers=2),
     "c3": Bank(side=3.99, fixed=7, bits=(1, 2, 4, 8), switch_width=2.3, switch_fingers=1),
 }
 

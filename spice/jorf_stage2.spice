@@ -55,11 +55,11 @@ XS1P2 C1P2 TRIM2 XP VSS sg13_hv_nmos w=1.50u l=0.45u m=4
 XS1P3 C1P3 TRIM3 XP VSS sg13_hv_nmos w=1.50u l=0.45u m=8
 
 * c2 bank, out to ground
-XC2P OUTP VSS cap_cmim w=11.09u l=11.09u  ; with its bank, the adc load and the wiring, spans about 2.7 over the codes
-XC2P0 OUTP C2P0 cap_cmim w=10.25u l=10.25u m=1  ; lsb
-XC2P1 OUTP C2P1 cap_cmim w=10.25u l=10.25u m=2
-XC2P2 OUTP C2P2 cap_cmim w=10.25u l=10.25u m=4
-XC2P3 OUTP C2P3 cap_cmim w=10.25u l=10.25u m=8
+XC2P OUTP VSS cap_cmim w=9.80u l=9.80u  ; with its bank, the adc load and the wiring, spans about 2.8 over the codes
+XC2P0 OUTP C2P0 cap_cmim w=10.41u l=10.41u m=1  ; lsb
+XC2P1 OUTP C2P1 cap_cmim w=10.41u l=10.41u m=2
+XC2P2 OUTP C2P2 cap_cmim w=10.41u l=10.41u m=4
+XC2P3 OUTP C2P3 cap_cmim w=10.41u l=10.41u m=8
 XS2P0 C2P0 TRIM0 VSS VSS sg13_hv_nmos w=10u l=0.45u m=1  ; 140 ohm at tt, 215 ohm at slow_bcs_hot
 XS2P1 C2P1 TRIM1 VSS VSS sg13_hv_nmos w=10u l=0.45u m=2
 XS2P2 C2P2 TRIM2 VSS VSS sg13_hv_nmos w=10u l=0.45u m=4
@@ -116,11 +116,11 @@ XS1N1 C1N1 TRIM1 XN VSS sg13_hv_nmos w=1.50u l=0.45u m=2
 XS1N2 C1N2 TRIM2 XN VSS sg13_hv_nmos w=1.50u l=0.45u m=4
 XS1N3 C1N3 TRIM3 XN VSS sg13_hv_nmos w=1.50u l=0.45u m=8
 
-XC2N OUTN VSS cap_cmim w=11.09u l=11.09u
-XC2N0 OUTN C2N0 cap_cmim w=10.25u l=10.25u m=1
-XC2N1 OUTN C2N1 cap_cmim w=10.25u l=10.25u m=2
-XC2N2 OUTN C2N2 cap_cmim w=10.25u l=10.25u m=4
-XC2N3 OUTN C2N3 cap_cmim w=10.25u l=10.25u m=8
+XC2N OUTN VSS cap_cmim w=9.80u l=9.80u
+XC2N0 OUTN C2N0 cap_cmim w=10.41u l=10.41u m=1
+XC2N1 OUTN C2N1 cap_cmim w=10.41u l=10.41u m=2
+XC2N2 OUTN C2N2 cap_cmim w=10.41u l=10.41u m=4
+XC2N3 OUTN C2N3 cap_cmim w=10.41u l=10.41u m=8
 XS2N0 C2N0 TRIM0 VSS VSS sg13_hv_nmos w=10u l=0.45u m=1
 XS2N1 C2N1 TRIM1 VSS VSS sg13_hv_nmos w=10u l=0.45u m=2
 XS2N2 C2N2 TRIM2 VSS VSS sg13_hv_nmos w=10u l=0.45u m=4

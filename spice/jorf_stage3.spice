@@ -31,7 +31,7 @@ XS1P2 C1P2 TRIM2 OUTP VSS sg13_hv_nmos w=16u l=0.45u ng=4 m=4
 XS1P3 C1P3 TRIM3 OUTP VSS sg13_hv_nmos w=16u l=0.45u ng=4 m=8
 
 * c2 bank, out to ground
-XC2P OUTP VSS cap_cmim w=5.87u l=5.87u m=6                         ; whole units, sized with the extracted output and x loads
+XC2P OUTP VSS cap_cmim w=5.87u l=5.87u m=5                         ; whole units, sized with the extracted output and x loads
 XC2P0 OUTP C2P0 cap_cmim w=5.87u l=5.87u m=1                        ; lsb, the array's unit
 XC2P1 OUTP C2P1 cap_cmim w=5.87u l=5.87u m=2
 XC2P2 OUTP C2P2 cap_cmim w=5.87u l=5.87u m=4
@@ -74,7 +74,7 @@ XS1N1 C1N1 TRIM1 OUTN VSS sg13_hv_nmos w=16u l=0.45u ng=4 m=2
 XS1N2 C1N2 TRIM2 OUTN VSS sg13_hv_nmos w=16u l=0.45u ng=4 m=4
 XS1N3 C1N3 TRIM3 OUTN VSS sg13_hv_nmos w=16u l=0.45u ng=4 m=8
 
-XC2N OUTN VSS cap_cmim w=5.87u l=5.87u m=6
+XC2N OUTN VSS cap_cmim w=5.87u l=5.87u m=5
 XC2N0 OUTN C2N0 cap_cmim w=5.87u l=5.87u m=1
 XC2N1 OUTN C2N1 cap_cmim w=5.87u l=5.87u m=2
 XC2N2 OUTN C2N2 cap_cmim w=5.87u l=5.87u m=4
