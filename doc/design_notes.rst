@@ -302,3 +302,28 @@ only within about -2 to +23 mV. The two ranges do not overlap, and no VCMI level
 that end. VCMI is left at the tap of the replica divider, the headroom row's worst is 58.0 mV,
 and the rows ``hd3_cm_low`` at fast_wcs_hot and fast_hot stay missed. The fix lies in the
 stages' common-mode window at fast MOS and 125 C, not in jorf_vcm.
+
+HD3 below VCMI with the new stage 2
+-----------------------------------
+The four-thirds stage 2 with 0.4 um followers (above) widened the window on its high side: at
+fast_wcs_hot, 125 C and 3.6 V the headroom bench reads 95 mV for stage-2 M2 at VCMI, against
+48 mV at +25 mV before. HD3 with both inputs moved off VCMI there reads -45.4, -50.9, -55.5,
+-57.9, -56.1, -51.8 and -50.0 dBc from -100 to +200 mV in 50 mV steps (hd3.sp, code 4), so the
+-50 dBc window runs from about -55 to +200 mV. Two changes were tried against it.
+
+The divider tap was moved from 0.55 to 0.70 of the way from the VDD - 3 V1 stack to the
+VDD - V1 - V3 stack, which raises VCMI by 28 mV at fast_wcs_hot, 125 C and by up to 75 mV at
+the cold corners, where the stacks lie further apart. Row ``hd3_cm_low`` at 125 C and 3.6 V now
+reads -48.5 dBc at fast_wcs_hot (from -45.4 dBc), -50.7 dBc at fast_hot (from -48.2 dBc) and
+-55.2 dBc or lower elsewhere, ``hd3_cm_high`` -53.7 dBc at worst, and the headroom row 53.9 mV at
+worst (fast_wcs_hot, -40 C, 3.0 V, stage-2 M2). This change was kept.
+
+Stage-2 M1 was made 1.5 times wider on the old tap, to lower the stage-2 output and give
+stage-2 M2 more room. Its margin rose from 95 to 144 mV, but the HD3 window then closed on its
+high side (-49.1 dBc at +150 mV, -45.6 dBc at +200 mV) and spanned only about 195 mV, less than
+the 200 mV that the two rows need together. This change was not kept.
+
+``hd3_cm_low`` stays missed at fast_wcs_hot, hot, and stands in signoff/pending with its best
+figure. Together with the level study above, three attempts are recorded. Widening the window
+further needs more VSG from stage-3 M3 (lower X) with more IB2 current to hold gm3, which moves
+the drawn stage.

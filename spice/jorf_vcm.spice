@@ -20,8 +20,8 @@ XMB1 B B B1 B1 sg13_hv_pmos w=7.27u l=0.45u                ; m1 density, own n-w
 XMNB B NR VSS VSS sg13_hv_nmos w=4u l=2u
 
 * divider; the buffer's gate is its only load, so no branch current mismatch reaches the tap
-XRA A TAP VSS rppd w=0.5u l=424u
-XRB TAP B VSS rppd w=0.5u l=346u
+XRA A TAP VSS rppd w=0.5u l=539u                          ; tap at 0.70 of the way from a to b, about 30 mV above the window centre at fast_wcs_hot, hot, where hd3 is centred higher
+XRB TAP B VSS rppd w=0.5u l=231u
 XCT TAP VDD cap_cmim w=26u l=26u                           ; 1 pF; holds the tap against the pair's Cgs, which would halve the loop gain near 10 MHz
 
 * buffer tail, six source units
