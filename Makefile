@@ -151,11 +151,12 @@ hd3-cm: setup build layout
 	$(PYTHON) scripts/crossings_table.py build/hd3_cm/hd3_cm.*.csv --out doc/hd3_cm.csv \
 	  --source "\`make hd3-cm\`, extracted stage 3"
 
-# datasheet plots: the eight codes at tt from the ac run of `make sim`, the noise density at
+# datasheet plots: the sixteen codes at tt from the poles bench, the noise density at
 # tt, and the recorded tables of `make trim-temperature` and `make model-sweeps`
-plots: sim layout
-	$(PYTHON) scripts/plot_ac.py build/signoff/jorf.sim.ac/spec/ac/tt doc/ac_codes.png \
-	  --label "ac bench, tt, extracted stage 3, signoff sim signoff/jorf.toml ac --corner tt"
+plots: setup layout
+	signoff sim $(CONFIG) poles --corner tt --samples 0 --out build/plots/poles > build/plots_poles.log
+	$(PYTHON) scripts/plot_ac.py build/plots/poles/spec/poles/tt doc/ac_codes.png \
+	  --label "poles bench, tt, extracted stage 3, signoff sim signoff/jorf.toml poles --corner tt"
 	$(PYTHON) scripts/plot_layout.py build/gds/jorf_stage3.gds doc/jorf_stage3_layout.png --cell jorf_stage3 \
 	  --label "jorf_stage3, build/gds/jorf_stage3.gds from make layout"
 	signoff sim $(CONFIG) noise --corner tt --samples 0 --out build/plots/noise > build/plots_noise.log

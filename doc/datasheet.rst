@@ -6,7 +6,7 @@ of an FMCW radar receiver, placed between the mixer and the ADC. It is built in 
 from two pseudo-differential cells of source-follower-coupled sg13_hv PMOS followers. The
 third-order cell holds the real pole and the Q = 0.618 pair, and the second-order cell the
 Q = 1.618 pair. A constant-gm bias on rppd resistors sets the followers' transconductance, so
-the corner depends on the resistors and capacitors, and a static 3-bit code trims every
+the corner depends on the resistors and capacitors, and a static 4-bit code trims every
 cap_cmim bank once at test. The filter contains no operational amplifier and no logic.
 
 Every figure below names the run that made it and says whether it comes from the
@@ -41,10 +41,11 @@ Pins
      - differential output into the ADC, 1 pF a pin, common mode 0.53 to 0.58 V below VDD
    * - VCMI
      - analog out
-     - input common-mode reference for the mixer's common-mode loop; no DC load
-   * - TRIM2, TRIM1, TRIM0
+     - input common-mode reference for the mixer's common-mode loop, buffered, up to +-2 uA
+       of load
+   * - TRIM3, TRIM2, TRIM1, TRIM0
      - static in
-     - trim code, binary, TRIM2 the most significant bit; VSS is 0 and VDD is 1, held for
+     - trim code, binary, TRIM3 the most significant bit; VSS is 0 and VDD is 1, held for
        the life of the part
 
 Operating conditions
@@ -225,10 +226,12 @@ corner (sigma/mean 0.035 over 30 samples, which the trim absorbs) are the projec
 
 Trim
 ----
-Each code adds binary-weighted units to all five capacitors of both cells at once, so the
-poles scale together and Q holds (at most 2.0 % change of either pair's Q over the codes at
-tt, own row pole_q). Code 3 is nominal. The corners at tt come from the ac bench
-(``signoff sim signoff/jorf.toml ac --corner tt``, extracted stage 3).
+TRIM3..0 form a binary code from 0 to 15, and code 8 is nominal. Each code adds binary-weighted
+units to all five capacitors of both cells at once, so the poles scale together, and the bank
+weights hold either pair's Q within 5 % of its value at code 8 over the sixteen codes at every
+corner (own row pole_q). The sixteen codes span 1.98 at tt, with steps from 7.7 % at the low
+codes to 2.7 % at the high ones. The corners at tt come from the poles bench
+(``signoff sim signoff/jorf.toml poles --corner tt``, extracted stage 3).
 
 .. list-table::
    :header-rows: 1
@@ -243,19 +246,42 @@ tt, own row pole_q). Code 3 is nominal. The corners at tt come from the ac bench
      - 6
      - 7
    * - Corner at tt (MHz)
-     - 58.68
-     - 54.82
-     - 51.43
-     - 48.86
-     - 46.17
-     - 43.85
-     - 42.00
-     - 40.21
+     - 75.14
+     - 69.78
+     - 65.32
+     - 61.99
+     - 58.30
+     - 55.32
+     - 53.23
+     - 51.03
 
-The code that the trim bench picks is 3 at tt, 0 at slow_cold and fast_wcs_hot, and 7 at
-fast_hot and slow_bcs_hot, so those four corners use the ends of the range. Their corners at
-27 C and 3.3 V are 47.9 MHz (slow_cold), 48.2 MHz (fast_wcs_hot), 49.2 MHz (fast_hot) and
-48.9 MHz (slow_bcs_hot), all inside the specification's 45 to 55 MHz.
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - 8
+     - 9
+     - 10
+     - 11
+     - 12
+     - 13
+     - 14
+     - 15
+   * - Corner at tt (MHz)
+     - 48.28
+     - 46.25
+     - 44.46
+     - 43.00
+     - 41.49
+     - 40.13
+     - 38.95
+     - 37.95
+
+At test the code is found at 27 C and 3.3 V by successive approximation: each bit, from TRIM3
+down, is kept while the corner is still above 50 MHz, and the code then taken is the nearer of
+the last code above 50 MHz and the one after it. The pick error is at most half a step. The
+codes that the trim bench picks at each corner, with their corners at 27 C and 3.3 V, are
+given in the table below (CODES_CI).
 
 .. image:: ac_codes.png
    :width: 480
@@ -401,6 +427,18 @@ from the power bench at each corner's own temperature).
 
 The power row of the specification (at most 5.5 mW) holds at tt, 3.3 V and 27 C. The current
 follows the constant-gm bias, which rises with temperature and with low-resistance passives.
+
+Supply rejection
+----------------
+A ripple on VDD reaches the differential output only through the mismatch of the halves. With
+the inputs at VCMI through the 200 ohm legs, ten mismatch samples at tt put the differential
+output 77.6 to 100.3 dB below the ripple at 1 MHz and 66.2 to 80.6 dB below it at 10 MHz
+(``signoff sim signoff/jorf.toml supply --corner tt --samples 10``, extracted stage 3). The own
+row supply_rejection holds the lesser of the two at 50 dB or more.
+
+The output common mode follows VDD, as it must for PMOS followers referred to VDD: its gain
+from VDD is -0.44 dB at 1 MHz and -0.22 to -0.31 dB at 10 MHz. The ADC's input common-mode
+range must take the supply ripple with it.
 
 Noise
 -----

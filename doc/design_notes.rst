@@ -257,6 +257,19 @@ and the C1 bank nets. None of that was in the estimates. The fixed parts were cu
 and 7 units and the unit sides fitted with the layout drawn and extracted at every step, at
 tt, fast_hot and slow_cold.
 
+Overshoot at code 0 on the fast corners
+---------------------------------------
+With the first fitted sizes the step bench read 17.1 % overshoot at slow_bcs_hot and 16.9 % at
+fast_hot, both at code 0, where the corner lies near 88 MHz, against the 16.5 % of the own row
+``overshoot_margin`` (stability, at most 18 %, held). The stage-2 C2 tilt that holds the high-Q
+pair's Q at slow_cold also lets it rise at code 0 on the fast corners, and the low-Q pair sat at
+Q 0.67 there. Each tenth of the C2 tilt moved the overshoot at fast_hot, code 0, by 1.6 points,
+and a smaller tilt alone broke ``pole_q`` at slow_cold (-7.8 % with none). The overshoot was
+read from the ac runs of the sizing loop by an inverse transform, within 0.15 points of the
+step bench. Stage 3's C2 was cut from six fixed units to five, which lowers the low-Q pair's Q
+by 2 %, and the stage-2 tilt was eased by three hundredths. The step bench now reads 15.8 % at
+worst (slow_bcs_hot, code 0) and ``pole_q`` 4.2 % at worst (fast_hot).
+
 Buffer pair in triode at slow MOS with bcs resistors, hot
 ---------------------------------------------------------
 The first VCMI buffer loaded its PMOS pair with an NMOS mirror of 4 um by 2 um devices. At

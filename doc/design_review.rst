@@ -33,9 +33,13 @@ in the project's terms. Results are from ``signoff run signoff/jorf.toml`` and
      - All five sources budgeted in ``scripts/size.py``, degenerated current sources
        (rppd in IB1 and IB2), gm3 held near gm1 by current.
      - Bench noise prints the total and writes each device's share (noise_contributions.csv).
-       177 uVrms at tt. The largest shares are stage-1 M3 (53 uVrms a half), stage-1 M2
-       (51), stage-2 M1 (50) and the stage-1 IB2 resistor (44). The trim switches give
-       6.5 uVrms in all.
+       On the first cut's schematics it read 177 uVrms at tt, with stage-1 M3 (53 uVrms a
+       half), stage-1 M2 (51), stage-2 M1 (50) and the stage-1 IB2 resistor (44) largest. On
+       the present design (``signoff sim signoff/jorf.toml noise --corner tt --at temp=27
+       --at vdd=3.3``, stage 3 extracted, code 7) it reads 166.5 uVrms. The extraction lists
+       stage 3's devices finger by finger, so its shares are summed by kind: its PMOS
+       followers and sources 112 uVrms, its resistors 77 and its NMOS sinks 46. Stage 2's M1
+       pair gives 60, IB1 47, M2 26, M3 19 and IB2 11, and the trim switches 3.
    * - R3
      - Fixed node capacitance does not scale with the code, so Q and overshoot move with it.
      - blocks stability at fast_hot, code 0
@@ -227,3 +231,76 @@ Review of the layout and model plan
      - Bench model at every corner: the model's 1 % THD level is 1.63 to 2.29 Vpp, and the
        transistors read 0.87 to 1.26 % THD at that level. The dynamic range is 68.8 to
        73.8 dB against the 66 dB stretch row.
+
+Review of the built filter
+--------------------------
+The built filter was run as a product would be used: over mismatch samples at the corners
+whose code sat at an end of its range, with the input common mode off VCMI, with a load on
+VCMI and with a ripple on VDD. Results are from ``signoff run signoff/jorf.toml`` with the
+extracted stage 3 (the other blocks as schematics) unless a run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 9 27 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - H1
+     - The 3-bit code picked at 27 C and 3.3 V sat at an end of its range at four of the five
+       corners, and 8 mismatch samples at slow_cold trimmed to 43.96 to 50.03 MHz. The eight
+       codes spanned 1.46.
+     - fails row 1 on real dies
+     - Four-bit banks (TRIM3..0) in every capacitor of both stages, nominal code 8. The
+       sixteen codes span 1.98 at tt (75.1 to 37.9 MHz), an average step of 4.7 %
+       (7.7 % from code 0 to 1, 2.7 % from code 14 to 15). The trim bench finds the code by successive
+       approximation in four or five ac runs. Stage 2's transconductance was raised by four
+       thirds so that its C2 can span the range with the ADC load on it.
+     - Own row ``corner_trimmed_mismatch`` (6 samples at slow_cold and fast_hot, -40 and
+       125 C): H1_CI. ``make trim-mismatch`` (30 samples at every corner, doc/trim_mismatch.csv):
+       H1_MM. Row ``corner_spread``: H1_SPREAD.
+   * - H2
+     - With the inputs 100 mV below VCMI, HD3 of the 1.0 Vpp tone reads -46.6 dBc at
+       fast_wcs_hot, 125 C, 3.6 V.
+     - fails row 4 at a realistic interface error
+     - The stage-2 followers at 0.4 um and four-thirds width gave the window more room on
+       its high side, and the VCMI divider tap moved from 0.55 to 0.70 of the span of its
+       replica stacks, 28 mV higher at that end. A wider stage-2 M1 was tried and dropped.
+     - Own rows ``hd3_cm_low`` and ``hd3_cm_high`` at 125 C and 3.6 V in CI, every end in
+       ``make hd3-cm`` (doc/hd3_cm.csv): H2_CI. ``hd3_cm_low`` stays missed at fast_wcs_hot
+       and stands in signoff/pending, with three attempts in doc/design_notes.rst.
+   * - H3
+     - VCMI was the tap of a divider with about 128 kOhm of source impedance, so 1 uA moved it
+       by 128 mV.
+     - costs margin, with H2 fails row 4
+     - A unity-gain buffer (PMOS pair, NMOS mirror, 60 uA from source units) drives VCMI from
+       the tap, with 1 pF at the tap and 1 pF at the output. It adds 0.2 mW at tt.
+     - Own rows ``vcmi_load`` (at most 10 mV for +-2 uA), ``vcmi_impedance`` (at most
+       5 kOhm), ``vcmi_phase_margin`` (at least 60 degrees, loop opened at the sense pin) and
+       ``vcmi_startup`` (at most 5 us), at every corner and end: H3_CI.
+   * - H4
+     - Supply rejection had no row.
+     - costs margin, datasheet
+     - None needed. The datasheet states the differential rejection and that the output
+       common mode follows VDD.
+     - Own row ``supply_rejection`` (10 samples at tt, the lesser of 1 and 10 MHz, at least
+       50 dB): H4_CI. The output common mode follows VDD within 0.5 dB at 1 MHz (bench
+       supply).
+   * - H5
+     - Trim switch comments gave on-resistances that the operating point did not, and Q over
+       the codes was checked at tt only.
+     - misleading document
+     - Every switch comment gives the on-resistance of the operating point at tt and at the
+       worst corner, from bench switches (``signoff sim signoff/jorf.toml switches
+       --schematic`` at every corner, every bit on). The C1 switches of both stages are the
+       slowest, at 0.9 kOhm (stage 3) and 7.7 kOhm (stage 2) at fast_wcs_hot, which puts
+       their zero at 0.8 GHz and 0.5 GHz with their units.
+     - Own row ``pole_q`` at every corner over the sixteen codes: H5_CI.
+   * - H6
+     - ``make sim`` failed in a fresh clone, because it simulated the drawn stage without
+       drawing it.
+     - README's first command fails
+     - ``make sim`` draws the layout first.
+     - .ci/run runs ``make sim`` right after installing the packages, in a clean clone.

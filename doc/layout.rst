@@ -17,10 +17,9 @@ The plot is drawn by ``scripts/plot_layout.py`` from the GDS of ``make layout`` 
 
 Floorplan
 ---------
-The stage measures 161.1 um x 397.2 um (63,981 um2, from ``signoff run signoff/jorf_stage3.toml
---only drc,lvs``). From the bottom up it holds the device block (104.2 um x 123.8 um), the C3
-array (73.3 um x 49.6 um), the C1 array (145.7 um x 132.6 um) and the C2 array (105.3 um x
-64.0 um), each centred on the vertical centre line about which the two halves are mirror images. C3 sits next to the devices because node Y carries the
+The stage measures 138.4 um x 400.8 um (55,480 um2, from ``make layout``). From the bottom up
+it holds the device block (104.2 um x 123.8 um), the C3 array (71.8 um x 47.9 um), the C1 array
+(123.0 um x 139.7 um) and the C2 array (88.8 um x 63.0 um), each centred on the vertical centre line about which the two halves are mirror images. C3 sits next to the devices because node Y carries the
 smallest capacitor, so its wiring weighs most. A channel of Metal3 tracks under each array
 joins the Metal4 terminals of the device block to those of the arrays, and the nets bound for
 C1 and C2 rise beside the arrays below them. The script orders the tracks of each channel so
@@ -76,8 +75,8 @@ bottom plate on the switch side.
 Capacitor units
 ---------------
 The schematic gives every capacitor as whole units of the array's unit cell, so LVS compares
-equal sizes. The trim code has four bits (TRIM3..0, 16 codes). The sizes below are provisional
-until the whole filter is sized for the 16 codes. A new size is entered in ``layout/banks.py``
+equal sizes. The trim code has four bits (TRIM3..0, 16 codes). The sizes below were fitted
+with the stage drawn and extracted at every step (doc/design_notes.rst). A new size is entered in ``layout/banks.py``
 and in the schematic, ``python3 -m pytest tests/test_banks.py`` confirms that the two agree,
 and ``make layout`` redraws the stage. The number of unit rows in each quadrant is set in
 ``layout/capacitors.py``.
@@ -92,32 +91,33 @@ and ``make layout`` redraws the stage. The number of unit rows in each quadrant 
      - Switch for each LSB unit
      - Array (rows x columns of units, dummy ring included)
    * - C1 (X to output)
-     - 11.30 um square, 192 fF
-     - 12
+     - 12.01 um square, 218 fF
+     - 9
      - 1, 2, 4, 8
      - 16 um, 4 fingers
-     - 10 x 10, 3 spares a half
+     - 10 x 8, no spare
    * - C2 (output to VSS)
-     - 6.00 um square, 54 fF
-     - 13
+     - 5.87 um square, 53 fF
+     - 5
      - 1, 2, 4, 8
      - 6.3 um, 2 fingers
-     - 8 x 12, 1 spare a half
+     - 8 x 10, 4 spares a half
    * - C3 (Y to VSS)
-     - 4.20 um square, 26 fF
+     - 3.99 um square, 25 fF
      - 7
      - 1, 2, 4, 8
      - 2.3 um, 1 finger
-     - 8 x 10, 1 spare a half
+     - 8 x 10, 2 spares a half
 
 Every switch has L = 0.45 um. At code 15 the LSB switches show 425, 226 and 627 ohm (C1, C2,
-C3) in the operating point at tt, 27 C and 3.3 V, and 468, 351 and 974 ohm at ss, 125 C and
-3.0 V, where the output sits lowest against the gate drive.
+C3) in the operating point at tt, 27 C and 3.3 V (bench switches, with ``--schematic``). Their
+highest figures over the corners and ends are 917 ohm for C1 at fast_wcs_hot and 351 and
+974 ohm for C2 and C3 at slow_bcs_hot.
 
 The tracks that join each bit to the channel below run on Metal4 under the units of their
-column, at a pitch of 1.5 um. A 4.20 um unit holds at most three tracks under its column
-(a 4.97 um unit holds four), and the C3 array needs no more than three, so its unit is drawn at
-the table's size. C3 has three rows in a quadrant because with two its array would be 97 um
+column, at a pitch of 1.5 um. A unit near 4 um holds at most three tracks under its column
+(a 4.97 um unit holds four), and the C3 array needs no more than three. With five fixed units
+it would need four, which the script refuses. C3 has three rows in a quadrant because with two its array would be 97 um
 wide and would cover the block's terminals beside it.
 
 Node capacitance
@@ -139,29 +139,29 @@ which the extraction does not give.
      - Load to ground
      - Three-bit drawing
    * - X
-     - 35.3 fF
+     - 30.9 fF
      - 4.8 fF
-     - 4.4 fF
-     - 49.0 fF
+     - 3.9 fF
+     - 43.4 fF
      - 38.9 fF
    * - Y
-     - 18.7 fF
+     - 18.6 fF
      - 10.6 fF
      - 6.2 fF
-     - 41.7 fF
+     - 41.6 fF
      - 44.0 fF
    * - output
-     - 81.9 fF
+     - 58.7 fF
      - 11.3 fF
-     - 14.8 fF
-     - 122.8 fF
+     - 22.6 fF
+     - 115.2 fF
      - 104.9 fF
 
 The figures come from ``signoff extract signoff/jorf_stage3.toml jorf_stage3`` and
 ``scripts/node_caps.py build/extracted/jorf_stage3.spice xp xn yp yn outp outn`` on the drawing
-of the table above. The N half has 50.9 fF at X, 43.1 fF at Y and 120.3 fF at the output.
-Besides its load to ground, X couples 92 fF to the output and the C1 bank nets, in parallel
-with C1. X grew by about 10 fF with the larger C1 array, whose top plates and drops are longer,
+of the table above. The N half has 44.9 fF at X, 43.0 fF at Y and 114.6 fF at the output.
+Besides its load to ground, X couples 77 fF to the output and the C1 bank nets, in parallel
+with C1. X grew by about 5 fF with the larger C1 array, whose top plates and drops are longer,
 while Y shrank with the smaller C3 units. The output gained the larger C1 bottom plates and the
 longer drain wiring of the fourth bit, and the C1 switches of bit 3 couple 3 fF from it to
 TRIM3.
@@ -172,15 +172,18 @@ stage3 bench adds these estimates to the extracted netlist in a second run and p
 ``wells_f3db_mhz`` beside ``f3db_mhz``; they differ by 0.1 to 0.4 % at tt. The item stands
 in signoff/pending.
 
-The load at X raises the second- and third-order coefficients of the stage by about Cx/C2, so
-the sizing of the whole filter must take these loads into account. The schematic estimates
-that stage 2 carries were scaled from the three-bit drawing.
+The load at X raises the second- and third-order coefficients of the stage by about Cx/C2, and
+the bottom-plate nets of the bank units keep 1.7 fF (C3) to 4.4 fF (C1, C2) a unit on their node
+through the off switch, so the banks were sized with the extraction in the loop. The wire and
+well estimates that stage 2 carries were scaled from the three-bit drawing and the larger
+stage-2 devices.
 
 Sign-off
 --------
 ``signoff run signoff/jorf_stage3.toml --only drc,lvs`` gives zero violations in the kit's
-KLayout DRC deck and an LVS match (Magic and Netgen) on the four-bit drawing. The row
-stage3_corner needs the whole filter at its final sizes and has not been run on this drawing.
+KLayout DRC deck and an LVS match (Magic and Netgen) on the four-bit drawing, and
+``signoff run signoff/jorf_stage3.toml`` holds its row stage3_corner (31.5 to 38.5 MHz) at
+every corner and end: STAGE3_CI.
 The planted fault ``layout_c1_bank_via`` leaves out the via that joins the right-hand C1P2
 terminal of the C1 array to its channel track, so half of bit 2 of the positive C1 bank floats.
 LVS fails it, with one cap_cmim and one net more in the layout than in the schematic. Antenna rules are not run by signoff and

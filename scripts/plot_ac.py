@@ -26,7 +26,7 @@ def main():
         ax.semilogx(data["frequency"] / 1e6, gain - gain[0], lw=1.6 if code == 8 else 0.8,
                     label=f"code {code}")
     ax.axhline(-3, color="grey", lw=0.5)
-    ax.set_xlim(1, 1000)
+    ax.set_xlim(1, 300)
     ax.set_ylim(-80, 3)
     ax.set_xlabel("frequency (MHz)")
     ax.set_ylabel("gain re DC (dB)")

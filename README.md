@@ -7,11 +7,12 @@ source-follower-coupled cells of sg13_hv PMOS followers, each follower's source 
 own n-well, realise the response. The third-order cell (jorf_stage3) holds the real pole and
 the Q = 0.618 pair, and the second-order cell (jorf_stage2) the Q = 1.618 pair. A constant-gm
 bias on rppd resistors makes follower gm track the resistor, so the corner depends on the
-resistor and the capacitors only. Every capacitor is a cap_cmim bank trimmed by a static 3-bit
-code, and code 3 is nominal.
+resistor and the capacitors only. Every capacitor is a cap_cmim bank trimmed by a static 4-bit
+code, and code 8 is nominal. The sixteen codes span 1.98 in corner frequency, enough for the
+process corners, the local spread and the drift after trim.
 
 ```
-                 TRIM2..0 (static pins, to every cap_cmim bank)
+                 TRIM3..0 (static pins, to every cap_cmim bank)
                           |
  INP ----+----------------v--+     +-------------------+----> OUTP
          |  jorf_stage3      |---->|  jorf_stage2      |
@@ -30,28 +31,36 @@ code, and code 3 is nominal.
 
 | Cell | Contents | Ports | View in the benches |
 |---|---|---|---|
-| jorf | top level, wires only | VDD VSS INP INN OUTP OUTN VCMI TRIM0 TRIM1 TRIM2 | netlist |
-| jorf_stage3 | both halves of the third-order cell, C1, C2 and C3 banks | INP INN OUTP OUTN TRIM0 TRIM1 TRIM2 VBN VBNC VBP VDD VSS | drawn (layout/jorf_stage3.py), extracted |
+| jorf | top level, wires only | VDD VSS INP INN OUTP OUTN VCMI TRIM0 TRIM1 TRIM2 TRIM3 | netlist |
+| jorf_stage3 | both halves of the third-order cell, C1, C2 and C3 banks | INP INN OUTP OUTN TRIM0 TRIM1 TRIM2 TRIM3 VBN VBNC VBP VDD VSS | drawn (layout/jorf_stage3.py), extracted |
 | jorf_stage2 | the second-order cell, C1 and C2 banks | as jorf_stage3 | schematic with wire estimates |
 | jorf_bias | constant-gm beta multiplier on rppd, static start-up | VPB VDD VSS | schematic |
 | jorf_mirror | cascode mirrors for the current-source gates | VPB VBN VBNC VBP VBPC VDD VSS | schematic |
-| jorf_vcm | replica stacks for the input common mode | VBP VBPC VCMI VDD VSS | schematic |
+| jorf_vcm | replica stacks and a unity-gain buffer for the input common mode | VBP VBPC VCMI VCMS VDD VSS | schematic |
 
-The followers run at gm/ID 9 and 60 uA (L = 0.45 um, gm 0.54 mS at tt). IB1 is a cascoded,
-degenerated NMOS sink and IB2 a degenerated PMOS source, both built of 10 uA units mirrored
-from the bias core, whose branches carry 40 uA. IB2 has no cascode because node Y leaves it too
-little voltage at fast and hot corners, so the stages take no VBPC. The trim switches are
-sg13_hv NMOS devices driven from TRIM0..2 at VSS or VDD. VCMI sits at the centre of the
-common-mode window, VDD - 2 V1 - V3/2, as the tap of a divider between two replica stacks, and
-is the reference for the mixer's common-mode loop.
+The followers run at gm/ID 9. Stage 3's carry 60 uA (L = 0.45 um, gm 0.54 mS at tt). Stage 2's
+carry 80 uA at the kit's shortest length, 0.4 um (gm 0.72 mS), because the high-Q pair's Q
+rises with the corner frequency through their gate capacitance and the fast corners reach
+90 MHz at code 0. IB1 is a cascoded, degenerated NMOS sink and IB2 a degenerated PMOS source,
+both built of 10 uA units mirrored from the bias core, whose branches carry 40 uA. IB2 has no
+cascode because node Y leaves it too little voltage at fast and hot corners, so the stages take
+no VBPC. The trim switches are sg13_hv NMOS devices driven from TRIM0..3 at VSS or VDD.
+
+VCMI is the reference for the mixer's common-mode loop. A divider between two replica stacks,
+VDD - 3 V1 and VDD - V1 - V3, places it 0.70 of the way up, slightly above the centre of the
+common-mode window, where HD3 is centred at the fast and hot corners. A unity-gain buffer
+(PMOS pair, 60 uA) drives VCMI from that tap with about 2.5 kOhm of output impedance, so a
+load of 2 uA moves it by about 6 mV. VCMS is the buffer's sense input, tied to VCMI in jorf.
 
 The netlists give every MOS device its finger count, from which the kit's model computes
 junction areas and perimeters. The third-order stage is drawn from the kit's PCells by a gdstk
 script and extracted by signoff (capacitance only), and that netlist replaces its schematic in
 every bench. doc/layout.rst gives the floorplan, the matching and the extracted node loads.
-Stage 2 carries wire and n-well estimates (CW lines) scaled from the extracted stage 3. Its pair
-sits a little below the prototype's Q, at 1.57 at tt, which keeps the step overshoot 1.5
-points inside its limit with the drawn parasitics.
+Stage 2 carries wire and n-well estimates (CW lines) scaled from the extracted stage 3 and its
+own larger devices. Its pair sits a little below the prototype's Q, at 1.57 at tt, and the bank
+weights hold both pairs' Q within 5 % over the sixteen codes at every corner. The trim bench
+finds the code at 27 C and 3.3 V by successive approximation over the four bits, in four or
+five ac runs where a scan would take sixteen.
 
 ## Results
 
@@ -109,9 +118,9 @@ each figure, the trim table, the common-mode levels and range, the large-signal 
 frequency, the blocker limit, power at every corner, the model's agreement and the figure of
 merit, with the plots that `make plots` draws.
 
-![Response of the eight trim codes at tt](doc/ac_codes.png)
+![Response of the sixteen trim codes at tt](doc/ac_codes.png)
 
-The plot is made by `make plots` (scripts/plot_ac.py) from the ac bench at tt with the
+The plot is made by `make plots` (scripts/plot_ac.py) from the poles bench at tt with the
 extracted stage 3.
 
 ## Use
@@ -124,17 +133,18 @@ A row of signoff/pending under which a check fails turns the verdict into SIGNOF
 
 | Command | What it does |
 |---|---|
-| `make sim` | installs the Python packages and runs the ac bench at tt, without mismatch samples |
+| `make sim` | installs the Python packages, draws jorf_stage3 and runs the ac bench at tt on its extraction, without mismatch samples |
 | `make test` | installs the Python packages and runs the pytest cases in tests/ |
 | `make build` | extracts the gm/ID tables from the kit and compares them with tables/, and compiles the Verilog-A model with OpenVAF into build/model/ |
 | `make layout` | draws jorf_stage3 into build/gds/jorf_stage3.gds |
-| `make sizes` | prints the first-cut sizes, noise budget and common-mode window |
+| `make sizes` | prints the first cut's sizes (3-bit banks, before the drawn stage), noise budget and common-mode window |
 | `make signoff` | `signoff run` on every configuration in signoff/ |
 | `make crossings` | the shortest benches at ten crossings of MOS and passive corners, into doc/crossings.csv (about 30 minutes) |
 | `make sweeps` | transistor HD3 of a 1.0 Vpp tone from 2 to 40 MHz and the 200 MHz blocker steps at every corner, into doc/sweeps.csv (about 25 minutes) |
 | `make cmrange` | the input common-mode range around VCMI and the common-mode levels at every corner and supply end, into doc/cmrange.csv (about 40 minutes) |
 | `make model-sweeps` | the model bench and the model's large-signal sweeps with their transistor check points at every corner, into doc/model.csv and doc/model_sweeps.csv (about 15 minutes) |
 | `make trim-temperature` | the trimmed corner from -40 to 125 C at every corner, into doc/trim_temperature.csv |
+| `make hd3-cm` | HD3 with the inputs 100 mV below and above VCMI at every corner and supply and temperature end, into doc/hd3_cm.csv (about 45 minutes) |
 | `make trim-mismatch` | the trimmed corner over 30 mismatch samples at every corner, at -40 and 125 C on the corner's own supply, into doc/trim_mismatch.csv (estimated at about 90 minutes on 6 cores, from 320 runs of about 100 s each) |
 | `make power-corners` | supply power at every corner and supply, into doc/power.csv |
 | `make plots` | the datasheet's plots from the tables in doc/, the noise run at tt and the layout |
