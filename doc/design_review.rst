@@ -295,8 +295,8 @@ extracted stage 3 (the other blocks as schematics) unless a run is named.
      - Every switch comment gives the on-resistance of the operating point at tt and at the
        worst corner, from bench switches (``signoff sim signoff/jorf.toml switches
        --schematic`` at every corner, every bit on). The C1 switches of both stages are the
-       slowest, at 0.9 kOhm (stage 3) and 7.7 kOhm (stage 2) at fast_wcs_hot, which puts
-       their zero at 0.8 GHz and 0.5 GHz with their units.
+       slowest, at 1.0 kOhm (stage 3) and 7.7 kOhm (stage 2) at fast_wcs_hot, which puts
+       their zero at 0.7 GHz and 0.5 GHz with their units.
      - Own row ``pole_q`` at every corner over the sixteen codes: H5_CI.
    * - H6
      - ``make sim`` failed in a fresh clone, because it simulated the drawn stage without

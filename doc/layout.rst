@@ -109,10 +109,10 @@ and ``make layout`` redraws the stage. The number of unit rows in each quadrant 
      - 2.3 um, 1 finger
      - 8 x 10, 2 spares a half
 
-Every switch has L = 0.45 um. At code 15 the LSB switches show 425, 226 and 627 ohm (C1, C2,
+Every switch has L = 0.45 um. At code 15 the LSB switches show 507, 226 and 627 ohm (C1, C2,
 C3) in the operating point at tt, 27 C and 3.3 V (bench switches, with ``--schematic``). Their
-highest figures over the corners and ends are 917 ohm for C1 at fast_wcs_hot and 351 and
-974 ohm for C2 and C3 at slow_bcs_hot.
+highest figures over the corners are 1020 ohm for C1 at fast_wcs_hot and 351 and 974 ohm for
+C2 and C3 at slow_bcs_hot.
 
 The tracks that join each bit to the channel below run on Metal4 under the units of their
 column, at a pitch of 1.5 um. A unit near 4 um holds at most three tracks under its column

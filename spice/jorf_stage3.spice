@@ -25,7 +25,7 @@ XC1P0 XP C1P0 cap_cmim w=12.01u l=12.01u m=1                    ; lsb, the array
 XC1P1 XP C1P1 cap_cmim w=12.01u l=12.01u m=2
 XC1P2 XP C1P2 cap_cmim w=12.01u l=12.01u m=4
 XC1P3 XP C1P3 cap_cmim w=12.01u l=12.01u m=8                    ; msb
-XS1P0 C1P0 TRIM0 OUTP VSS sg13_hv_nmos w=16u l=0.45u ng=4 m=1 ; 425 ohm at tt, 917 ohm at fast_wcs_hot
+XS1P0 C1P0 TRIM0 OUTP VSS sg13_hv_nmos w=16u l=0.45u ng=4 m=1 ; 507 ohm at tt, 1020 ohm at fast_wcs_hot
 XS1P1 C1P1 TRIM1 OUTP VSS sg13_hv_nmos w=16u l=0.45u ng=4 m=2
 XS1P2 C1P2 TRIM2 OUTP VSS sg13_hv_nmos w=16u l=0.45u ng=4 m=4
 XS1P3 C1P3 TRIM3 OUTP VSS sg13_hv_nmos w=16u l=0.45u ng=4 m=8

@@ -156,15 +156,18 @@ signoff/jorf.toml's rows took 12.4 minutes and its three planted faults 6.5 minu
 
 ## Open items
 
-signoff/pending holds one item: the extraction of the drawn stage carries no n-well junction
-capacitance, which signoff's extraction does not give (a 'tool:' item). The stage3 bench
-stands in by adding estimates of those junctions and printing the corner with them, 0.1 to
-0.4 % from the corner without.
+signoff/pending holds two items:
 
-`signoff run --release` ran once on each configuration, on the tree that added the datasheet,
-before the trim bench printed the stop-band figures: both ended SIGNOFF PASS, with all 21
-rows of signoff/jorf.toml met (spec 940 s beside other runs), its three planted faults caught,
-and jorf_stage3 clean in DRC and LVS with its layout fault caught. Nothing kept either open.
+- The extraction of the drawn stage carries no n-well junction capacitance, which signoff's
+  extraction does not give (a 'tool:' item). The stage3 bench stands in by adding estimates of
+  those junctions and printing the corner with them, 0.1 to 0.4 % from the corner without.
+- The own row hd3_cm_low (HD3 at most -50 dBc with the inputs 100 mV below VCMI) is missed at
+  fast_wcs_hot, 125 C: HD3_LOW_CI. Three attempts are recorded in doc/design_notes.rst. The
+  stages' common-mode window at fast MOS and 125 C is too narrow for the 1.0 Vpp tone 100 mV
+  off VCMI on both sides together, and widening it means more VSG from stage-3 M3 with more
+  IB2 current, which moves the drawn stage.
+
+`signoff run --release` was not run on this tree.
 
 ## Files
 
