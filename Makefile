@@ -136,9 +136,10 @@ power-corners: setup build layout
 	$(PYTHON) scripts/crossings_table.py build/power_corners/run/spec/values.csv --out doc/power.csv \
 	  --source "\`make power-corners\`, extracted stage 3"
 
-# hd3 with the inputs 100 mV below and above VCMI at every corner and supply and temperature end,
-# of which CI runs 125 C and 3.6 V only; the figures go to doc/hd3_cm.csv, misses included. One run
-# at a time, because each run keeps two ngspice processes busy.
+# hd3 with the inputs 100 mV below and above VCMI at every corner and supply and temperature end, of
+# which CI runs the low side at 125 C and the high side at -40 C, both at 3.6 V; the figures go to
+# doc/hd3_cm.csv, misses included. One run at a time, because each run keeps two ngspice
+# processes busy.
 HD3_CM_CORNERS := tt slow_cold fast_hot slow_bcs_hot fast_wcs_hot
 hd3-cm: setup build layout
 	mkdir -p build/hd3_cm

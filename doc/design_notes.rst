@@ -336,7 +336,17 @@ stage-2 M2 more room. Its margin rose from 95 to 144 mV, but the HD3 window then
 high side (-49.1 dBc at +150 mV, -45.6 dBc at +200 mV) and spanned only about 195 mV, less than
 the 200 mV that the two rows need together. This change was not kept.
 
-``hd3_cm_low`` stays missed at fast_wcs_hot, hot, and stands in signoff/pending with its best
-figure. Together with the level study above, three attempts are recorded. Widening the window
-further needs more VSG from stage-3 M3 (lower X) with more IB2 current to hold gm3, which moves
-the drawn stage.
+``make hd3-cm`` on the kept design (doc/hd3_cm.csv) then showed the other side of the trade.
+The tap's shift grows with the spacing of the two stacks, which is widest when cold, so VCMI
+sits about 60 mV higher at -40 C, where HD3 is centred lower. With the inputs 100 mV above
+VCMI at -40 C and 3.6 V it reads -47.3 dBc at fast_wcs_hot and -48.6 dBc at fast_hot, against
+-55.8 dBc or lower on the old tap. Below VCMI at 125 C it reads -48.5 dBc (3.6 V) and -49.9 dBc
+(3.0 V) at fast_wcs_hot. A tap between the two would share the miss between the ends. A shift
+that grows with temperature, such as a deliberate offset in the buffer, would follow the
+centre of HD3, but at fast_wcs_hot, 125 C and 3.0 V the headroom row leaves only 37 mV of room
+above the old tap, less than the 45 mV that the low side needs there.
+
+``hd3_cm_low`` (hot) and ``hd3_cm_high`` (cold) stand in signoff/pending with their best
+figures, and CI runs each at the end that binds it, 125 C and -40 C at 3.6 V. Together with
+the level study above, three attempts are recorded. Widening the window needs more VSG from
+stage-3 M3 (lower X) with more IB2 current to hold gm3, which moves the drawn stage.
