@@ -343,8 +343,8 @@ VCMI at -40 C and 3.6 V it reads -47.3 dBc at fast_wcs_hot and -48.6 dBc at fast
 -55.8 dBc or lower on the old tap. Below VCMI at 125 C it reads -48.5 dBc (3.6 V) and -49.9 dBc
 (3.0 V) at fast_wcs_hot. A tap between the two would share the miss between the ends. A shift
 that grows with temperature, such as a deliberate offset in the buffer, would follow the
-centre of HD3, but at fast_wcs_hot, 125 C and 3.0 V the headroom row leaves only 37 mV of room
-above the old tap, less than the 45 mV that the low side needs there.
+centre of HD3, but at fast_wcs_hot, 125 C the headroom row leaves only 37 mV of room above the
+old tap at 3.0 V (stage-2 M2), while the low side needs 45 mV at 3.6 V (the scan above).
 
 ``hd3_cm_low`` (hot) and ``hd3_cm_high`` (cold) stand in signoff/pending with their best
 figures, and CI runs each at the end that binds it, 125 C and -40 C at 3.6 V. Together with
