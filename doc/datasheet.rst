@@ -38,7 +38,7 @@ Pins
      - differential input, DC-coupled, common mode at VCMI; each pin is a follower gate
    * - OUTP, OUTN
      - analog out
-     - differential output into the ADC, 1 pF a pin, common mode 0.53 to 0.58 V below VDD
+     - differential output into the ADC, 1 pF a pin, common mode 0.49 to 0.65 V below VDD
    * - VCMI
      - analog out
      - input common-mode reference for the mixer's common-mode loop, buffered, up to +-2 uA
@@ -295,13 +295,20 @@ doc/trim_temperature.csv, extracted stage 3).
 
 Common-mode levels
 ------------------
-VCMI is the centre of the input common-mode window, made by replica stacks of the followers,
-so it moves with process, supply and temperature. The mixer's common-mode loop must take VCMI
-as its reference. The output common mode sits 0.53 to 0.58 V below VDD. The input range is the
-offset from VCMI over which every signal-path device keeps VDS above vdss with a 1.0 Vpp
-differential signal on top (inputs at the common mode +-0.25 V), at code 3 (``make cmrange``,
-doc/cmrange.csv, extracted stage 3). At every point headroom, not HD3, sets both edges. The
-low edge is stage-3 M1 and the high edge stage-2 M2.
+VCMI is made by replica stacks of the followers, VDD - 3 V1 and VDD - V1 - V3, whose divider
+is tapped 0.70 of the way up, slightly above the centre of the input common-mode window, and a
+unity-gain buffer drives it from that tap. It therefore moves with process, supply and
+temperature, and the mixer's common-mode loop must take VCMI as its reference. The buffer holds
+VCMI within 10 mV under a load of +-2 uA and has an output impedance of at most 5 kOhm and a
+phase margin of at least 60 degrees at every corner and end (own rows vcmi_load,
+vcmi_impedance and vcmi_phase_margin, CI). VCMI settles within 5 us of a 1 us supply ramp
+(own row vcmi_startup).
+
+The output common mode sits 0.49 to 0.65 V below VDD. The input range is the offset from VCMI
+over which every signal-path device keeps VDS above vdss by 50 mV and HD3 stays at -50 dBc or
+better, with a 1.0 Vpp differential signal on top, at code 8 (``make cmrange``,
+doc/cmrange.csv, extracted stage 3). The edges are found to 25 mV. Headroom sets most edges:
+stage-3 M1 the low one and stage-2 M2 the high one.
 
 .. list-table::
    :header-rows: 1
@@ -313,33 +320,37 @@ low edge is stage-3 M1 and the high edge stage-2 M2.
      - Input range about VCMI (mV)
    * - tt, 27 C
      - 3.0 / 3.3 / 3.6
-     - 0.877 / 1.172 / 1.469
-     - 2.445 / 2.741 / 3.037
-     - -150 to +125
+     - 0.930 / 1.225 / 1.520
+     - 2.484 / 2.779 / 3.074
+     - -200 to +75
    * - slow_cold, -40 C
      - 3.0 / 3.6
-     - 0.703 / 1.293
-     - 2.445 / 3.036
-     - -200 to +150
+     - 0.775 / 1.364
+     - 2.506 / 3.096
+     - -275 to +75 / -275 to +75
    * - fast_hot, 125 C
      - 3.0 / 3.6
-     - 1.069 / 1.660
-     - 2.423 / 3.016
-     - -100 to +75 / -75 to +100
+     - 1.092 / 1.682
+     - 2.429 / 3.020
+     - -100 to +75 / -100 to +100
    * - slow_bcs_hot, 125 C
      - 3.0 / 3.6
-     - 0.697 / 1.285
-     - 2.337 / 2.927
-     - -200 to +175 / -175 to +175
+     - 0.734 / 1.319
+     - 2.364 / 2.951
+     - -225 to +125 / -200 to +150
    * - fast_wcs_hot, 125 C
      - 3.0 / 3.6
-     - 1.199 / 1.791
-     - 2.473 / 3.066
-     - -50 to +50
+     - 1.224 / 1.815
+     - 2.482 / 3.073
+     - -75 to +50 / -75 to +50
 
-The edges are found to 25 mV. With the full 1.0 Vpp signal, the window is narrowest at
-fast_wcs_hot, where the input common mode must stay within 50 mV of VCMI. HD3 at VCMI ranges
-from -70 dBc (tt, 3.0 V) to -57 dBc (fast_wcs_hot, 3.6 V).
+With the full 1.0 Vpp signal, the window is narrowest at fast_wcs_hot, 125 C, where the input
+common mode must stay within -75 to +50 mV of VCMI. ``make hd3-cm`` (doc/hd3_cm.csv) gives HD3
+with both inputs 100 mV below and above VCMI at every corner and end. It holds -50 dBc
+everywhere except at fast_wcs_hot below VCMI when hot (-48.5 dBc at 3.6 V, -49.9 dBc at
+3.0 V) and at fast_wcs_hot and fast_hot above VCMI when cold (-47.3 and -48.6 dBc at -40 C and
+3.6 V). A mixer whose common-mode loop can miss VCMI by 100 mV at the fast corners therefore
+costs HD3 margin there, and the two own rows stand open (doc/design_notes.rst).
 
 Large-signal limits
 -------------------
