@@ -354,7 +354,10 @@ costs HD3 margin there, and the two own rows stand open (doc/design_notes.rst).
 
 Large-signal limits
 -------------------
-The followers carry the capacitor currents, so a tone near the corner can cut M1 off, and
+The tables and plot of this section come from ``make model-sweeps`` and ``make sweeps`` on the
+previous design, with 3-bit banks, stage 2 at three quarters of its present current and an
+unbuffered VCMI at the window centre. They have not been rerun on the present design. The
+followers carry the capacitor currents, so a tone near the corner can cut M1 off, and
 at low frequency the output swing takes M1 into triode. The largest input falls with
 frequency to a minimum near 30 MHz, where the output still passes most of the tone. The
 model's 1 % THD level (``make model-sweeps``, doc/model_sweeps.csv) is:

@@ -260,7 +260,9 @@ extracted stage 3 (the other blocks as schematics) unless a run is named.
        thirds so that its C2 can span the range with the ADC load on it.
      - Own row ``corner_trimmed_mismatch`` (6 samples at slow_cold and fast_hot, -40 and
        125 C): H1_CI. ``make trim-mismatch`` (30 samples at every corner, doc/trim_mismatch.csv):
-       H1_MM. Row ``corner_spread``: H1_SPREAD.
+       every one of the 300 runs within 47.49 to 52.12 MHz, on codes 2 to 15. One fast_hot
+       sample takes code 15, whose corner at 27 C is already below 50 MHz. Row
+       ``corner_spread``: H1_SPREAD.
    * - H2
      - With the inputs 100 mV below VCMI, HD3 of the 1.0 Vpp tone reads -46.6 dBc at
        fast_wcs_hot, 125 C, 3.6 V.
@@ -268,9 +270,12 @@ extracted stage 3 (the other blocks as schematics) unless a run is named.
      - The stage-2 followers at 0.4 um and four-thirds width gave the window more room on
        its high side, and the VCMI divider tap moved from 0.55 to 0.70 of the span of its
        replica stacks, 28 mV higher at that end. A wider stage-2 M1 was tried and dropped.
-     - Own rows ``hd3_cm_low`` and ``hd3_cm_high`` at 125 C and 3.6 V in CI, every end in
-       ``make hd3-cm`` (doc/hd3_cm.csv): H2_CI. ``hd3_cm_low`` stays missed at fast_wcs_hot
-       and stands in signoff/pending, with three attempts in doc/design_notes.rst.
+       The tap's shift is about 60 mV when cold, where HD3 is centred lower.
+     - Own rows ``hd3_cm_low`` (CI at 125 C, 3.6 V) and ``hd3_cm_high`` (CI at -40 C, 3.6 V),
+       every end in ``make hd3-cm`` (doc/hd3_cm.csv): below VCMI -48.5 dBc at worst
+       (fast_wcs_hot, 125 C, 3.6 V, from -45.4 dBc on the old tap), above VCMI -47.3 dBc at
+       worst (fast_wcs_hot, -40 C, 3.6 V). Both rows stand in signoff/pending with three
+       attempts in doc/design_notes.rst. Row ``hd3`` at VCMI: H2_CI.
    * - H3
      - VCMI was the tap of a divider with about 128 kOhm of source impedance, so 1 uA moved it
        by 128 mV.
