@@ -408,8 +408,8 @@ frequency, and the 1 % THD level against frequency, at each corner.
 
 Power
 -----
-Power includes the bias and the common-mode reference (``make power-corners``, doc/power.csv,
-from the power bench at each corner's own temperature).
+Power includes the bias and the common-mode reference with its buffer (``make power-corners``,
+doc/power.csv, from the power bench at each corner's own temperature).
 
 .. list-table::
    :header-rows: 1
@@ -419,28 +419,30 @@ from the power bench at each corner's own temperature).
      - 3.3 V
      - 3.6 V
    * - tt, 27 C
-     - 2.96 mW
-     - 3.26 mW
-     - 3.57 mW
+     - 3.55 mW
+     - 3.92 mW
+     - 4.28 mW
    * - slow_cold, -40 C
-     - 2.20 mW
-     - 2.43 mW
-     - 2.66 mW
+     - 2.65 mW
+     - 2.92 mW
+     - 3.20 mW
    * - fast_hot, 125 C
-     - 4.26 mW
-     - 4.70 mW
-     - 5.13 mW
+     - 5.12 mW
+     - 5.64 mW
+     - 6.16 mW
    * - slow_bcs_hot, 125 C
-     - 4.49 mW
-     - 4.96 mW
-     - 5.42 mW
+     - 5.40 mW
+     - 5.95 mW
+     - 6.51 mW
    * - fast_wcs_hot, 125 C
-     - 3.19 mW
-     - 3.51 mW
-     - 3.84 mW
+     - 3.83 mW
+     - 4.22 mW
+     - 4.61 mW
 
 The power row of the specification (at most 5.5 mW) holds at tt, 3.3 V and 27 C. The current
-follows the constant-gm bias, which rises with temperature and with low-resistance passives.
+follows the constant-gm bias, which rises with temperature and with low-resistance passives,
+so the fast and hot corners draw up to 6.5 mW at 3.6 V. Stage 2's four-thirds current and the
+VCMI buffer's 60 uA add 0.66 mW at tt to the previous design's 3.26 mW.
 
 Supply rejection
 ----------------
@@ -461,11 +463,11 @@ Noise
    :width: 420
 
 The plot gives the differential output noise density at tt (noise bench, ``make plots``),
-with the peak near the corner that the Q = 1.6 pair makes. Of the 177 uVrms at tt, the
-largest single shares are stage-2 M1 (49 uVrms a half) and stage-2 M2 (22 uVrms a half).
-The extracted stage 3 lists its followers finger by finger, at up to 25 uVrms a finger.
-Stage 2's trim switches give 3.5 uVrms in all, and stage 3's lose their names in the
-extraction.
+with the peak near the corner that the Q = 1.6 pair makes. Of the 166.5 uVrms at tt (code 7),
+the largest single shares are stage-2 M1 (42.3 uVrms a half) and stage-2 M2 (18.2 uVrms a
+half). The extracted stage 3 lists its devices finger by finger, at up to 24 uVrms a finger,
+and its PMOS devices give 112 uVrms together. Stage 2's trim switches give 3.0 uVrms in all,
+and stage 3's lose their names in the extraction.
 
 Model
 -----
@@ -590,7 +592,7 @@ Layout
 .. image:: jorf_stage3_layout.png
    :width: 320
 
-The third-order cell is drawn (147 um x 354 um) and signed off by ``signoff run
+The third-order cell is drawn (138 um x 401 um) and signed off by ``signoff run
 signoff/jorf_stage3.toml`` with zero DRC violations and an LVS match. doc/layout.rst gives the
 floorplan and the extracted node loads. The n-well junction capacitance is absent from the
 extraction, and the stage3 bench adds an estimate, which moves the filter's corner by 0.1 %
