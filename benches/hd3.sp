@@ -21,8 +21,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(vcmi)
-* one period to settle, two analysed
-tran 0.5n 1.5u 0 0.5n
+* one period to settle, one analysed
+tran 1n 1u 0 1n
 let core_ua = @n.xdut.xbias.xmp1.nsg13_hv_pmos[ids] * 1e6
 echo "core_ua = $&core_ua"
 let vcmi = v(vcmi)[0]
@@ -30,6 +30,6 @@ echo "vcmi = $&vcmi"
 let vout = v(outp) - v(outn)
 wrdata hd3.txt vout
 echo "f0 = 2e6" > hd3.par
-echo "periods = 2" >> hd3.par
+echo "periods = 1" >> hd3.par
 .endc
 .end

@@ -18,7 +18,7 @@ vtrim3 trim3 0 {vdd*(floor(code/8)%2)}
 * bias
 xbias vpb vdd 0 jorf_bias
 xmirror vpb vbn vbnc vbp vbpc vdd 0 jorf_mirror
-xvcm vbp vbpc vcmi vdd 0 jorf_vcm
+xvcm vbp vbpc vcmi vcmi vdd 0 jorf_vcm
 
 * cells with x and y brought out; the _nets copies are written by the model bench
 xs3 s3inp s3inn s3outp s3outn trim0 trim1 trim2 trim3 vbn vbnc vbp vdd 0 s3xp s3yp s3xn s3yn jorf_stage3_nets
