@@ -94,93 +94,107 @@ supply and temperature. Typical is tt at 3.3 V and 27 C.
      - Source
    * - -3 dB corner after trim
      - every corner and end
-     - 47.13
-     - 48.86
-     - 49.47
+     - 47.61
+     - 51.06
+     - 51.33
      - MHz
-     - row corner_trimmed, CI
+     - row corner_trimmed, CI; typical at the picked code 7
    * - Passband peaking
      - every corner and end
      -
-     - 0.03
-     - 0.13
+     - 0.01
+     - 0.08
      - dB
      - row peaking, CI
    * - DC gain
      - step, every corner
-     - -0.18
+     - -0.19
+     - -0.13
      - -0.12
-     - -0.11
      - dB
      - row function, CI
    * - Rejection at 200 MHz
      - every corner and end
-     - 59.6
-     - 60.5
+     - 56.2
+     -
      -
      - dB
-     - row rejection_200mhz, CI; typical from the ac bench
+     - row rejection_200mhz, CI
    * - Stop-band notch
      - every corner and end
-     - 255
-     - 275
-     - 294
+     - 133
+     - 313
+     - 348
      - MHz
      - trim bench, CI
    * - Stop-band floor above the notch, to 1 GHz
      - every corner and end
      -
-     - -60.2
-     - -56.9
+     - -60.7
+     - -53.7
      - dB
      - trim bench, CI
    * - HD3, 1.0 Vpp at 2 MHz
      - every corner and end
      -
-     - -69.5
-     - -57.6
+     -
+     - -57.3
      - dBc
-     - row hd3, CI; typical from make sweeps
+     - row hd3, CI
+   * - HD3, inputs 100 mV below VCMI
+     - every corner and end
+     -
+     -
+     - -48.5
+     - dBc
+     - own row hd3_cm_low, make hd3-cm
+   * - HD3, inputs 100 mV above VCMI
+     - every corner and end
+     -
+     -
+     - -47.3
+     - dBc
+     - own row hd3_cm_high, make hd3-cm
    * - Output noise, 10 kHz to 50 MHz
      - every corner
-     - 155
-     - 177
-     - 213
+     - 151.7
+     - 166.5
+     - 198.7
      - uVrms
      - row noise, CI
    * - Input level at 1 % THD, 2 MHz
      - every corner
-     - 1.63
-     - 2.05
-     - 2.29
+     - 1.73
+     - 2.07
+     - 2.39
      - Vpp
-     - model, bench model
+     - model, bench model, CI
    * - Dynamic range at 1 % THD
      - every corner
-     - 68.8
-     - 72.0
-     - 73.8
+     - 69.7
+     - 72.7
+     - 73.2
      - dB
-     - model level over transistor noise, bench model
+     - model level over transistor noise, bench model, CI
    * - In-band IIP3, 1.9 and 2.1 MHz
-     - 0.15 V 0-pk a tone
+     - 0.15 V 0-pk a tone, previous design
      - 30.3
      - 34.5
      - 35.3
      - dBm
      - model, make model-sweeps
    * - IIP3, 19 and 21 MHz
-     - 0.15 V 0-pk a tone
+     - 0.15 V 0-pk a tone, previous design
      - 7.7
      - 9.6
      - 12.5
      - dBm
      - model, make model-sweeps
    * - Step overshoot
-     - codes 0 and 7
+     - codes 0 and 15
      -
-     - 11.7
-     - 14.1
+     - 13.0
+     - 15.8
      - %
      - row stability, CI
    * - Bias start-up
@@ -192,37 +206,50 @@ supply and temperature. Typical is tt at 3.3 V and 27 C.
      - row startup, CI
    * - Output offset
      - mean +-3 sigma, 30 samples, tt
-     - -11.3
+     - -6.7
      -
-     - 9.2
+     - 7.9
      - mV
      - own row offset, CI
+   * - Supply rejection, 1 and 10 MHz
+     - 10 samples, tt
+     - 66.2
+     -
+     -
+     - dB
+     - own row supply_rejection, CI
    * - Supply power
      - tt, 3.3 V, 27 C
      -
-     - 3.26
+     - 3.92
      -
      - mW
      - row power, CI
    * - Supply power
      - every corner and supply
-     - 2.20
+     - 2.65
      -
-     - 5.42
+     - 6.51
      - mW
      - make power-corners
 
 The notch comes from the first followers' gate-source capacitance, which carries the input
 forward to their sources (the dissertation "Power-Efficient and Scalable Sub-Micron Analog
-Circuits", section 3.2.6). Above it the response flattens into a floor 57 to 63 dB down, which
-an ADC sampling at a few hundred MS/s sees in its alias band. The trim bench prints both at
-every corner from the picked code's response, at 3.0 and 3.6 V and -40 and 125 C.
+Circuits", section 3.2.6). Above it the response flattens into a floor 54 to 65 dB down, which
+an ADC sampling at a few hundred MS/s sees in its alias band. At tt the notch lies near 313 MHz
+and the floor is -60.7 dB. At slow_cold and fast_wcs_hot, whose picked code 4 puts more of the
+capacitance in the fixed parts, the notch falls to 133 MHz and the floor reaches -53.7 dB near
+170 MHz, still 56 dB or more below DC gain at 200 MHz. The trim bench prints both at every
+corner from the picked code's response, at 3.0 and 3.6 V and -40 and 125 C. At tt, HD3 of the
+1.0 Vpp tone reads -62.8 to -75.3 dBc over the four ends, and the rejection at 200 MHz 56.4 to
+57.9 dB.
 
 IIP3 is given in dBm into 50 ohm of the source's differential amplitude, as the dissertation
 "Power-Efficient and Scalable Sub-Micron Analog Circuits" quotes it in its Table 3.1. The
-transistor runs of the same tone pairs read 0.7 to 1.3 dB lower (doc/model_sweeps.csv). The
-offset, HD2 over mismatch (-86 dBc at worst of 10 samples) and the spread of the untrimmed
-corner (sigma/mean 0.035 over 30 samples, which the trim absorbs) are the project's own rows.
+transistor runs of the same tone pairs read 0.7 to 1.3 dB lower (doc/model_sweeps.csv, on the
+previous design). The offset, HD2 over mismatch (-84.6 dBc at worst of 10 samples) and the
+spread of the untrimmed corner (sigma/mean 0.034 over 30 samples, which the trim absorbs) are
+the project's own rows.
 
 Trim
 ----
@@ -281,7 +308,32 @@ At test the code is found at 27 C and 3.3 V by successive approximation: each bi
 down, is kept while the corner is still above 50 MHz, and the code then taken is the nearer of
 the last code above 50 MHz and the one after it. The pick error is at most half a step. The
 codes that the trim bench picks at each corner, with their corners at 27 C and 3.3 V, are
-given in the table below (CODES_CI).
+given below (``signoff run signoff/jorf.toml``, trim bench, extracted stage 3). Each corner keeps
+at least three codes on either side for the local spread, which ``make trim-mismatch``
+(doc/trim_mismatch.csv) confirms over 30 samples at every corner: all 300 trimmed corners lie
+within 47.49 to 52.12 MHz at -40 and 125 C, on codes 2 to 15.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - slow_cold
+     - fast_hot
+     - slow_bcs_hot
+     - fast_wcs_hot
+   * - Picked code
+     - 7
+     - 4
+     - 12
+     - 12
+     - 4
+   * - Corner at 27 C, 3.3 V (MHz)
+     - 51.06
+     - 48.65
+     - 50.49
+     - 50.32
+     - 48.94
 
 .. image:: ac_codes.png
    :width: 480
@@ -489,52 +541,53 @@ drawn cell. No factor is fitted to the response.
 
    * - Corner
      - Code
-     - Corner error at codes 0, picked, 7 (%)
+     - Corner error at codes 0, picked, 15 (%)
      - 1 % THD level (Vpp)
      - Transistor THD there (%)
      - Output noise (uVrms)
      - Dynamic range (dB)
    * - tt
-     - 3
-     - +0.40, +0.33, +0.21
-     - 2.05
-     - 1.02
-     - 177
-     - 72.0
+     - 7
+     - +0.28, +0.13, +0.05
+     - 2.07
+     - 1.27
+     - 167
+     - 72.7
    * - slow_cold
-     - 0
-     - +0.34, +0.34, +0.21
-     - 2.20
-     - 1.26
-     - 155
-     - 73.8
+     - 4
+     - +0.36, +0.22, +0.07
+     - 2.00
+     - 1.18
+     - 152
+     - 73.2
    * - fast_hot
-     - 7
-     - +0.31, +0.26, +0.26
-     - 1.79
-     - 1.09
-     - 204
-     - 69.5
+     - 12
+     - +0.17, +0.33, +0.23
+     - 1.88
+     - 1.30
+     - 189
+     - 70.6
    * - slow_bcs_hot
-     - 7
-     - +0.29, +0.21, +0.21
-     - 2.29
-     - 1.05
-     - 213
-     - 71.3
+     - 12
+     - +0.34, +0.27, +0.15
+     - 2.39
+     - 1.26
+     - 199
+     - 72.3
    * - fast_wcs_hot
-     - 0
-     - +0.31, +0.31, +0.21
-     - 1.63
-     - 0.87
-     - 202
-     - 68.8
+     - 4
+     - +0.30, +0.11, +0.09
+     - 1.73
+     - 1.10
+     - 193
+     - 69.7
 
-The figures come from bench model at each corner (``make model-sweeps``, doc/model.csv,
-also run in CI). The dynamic range divides the model's output at its 1 % THD level, as rms,
+The figures come from bench model at each corner in ``signoff run signoff/jorf.toml``
+(extracted stage 3). doc/model.csv and doc/model_sweeps.csv hold the previous design's
+``make model-sweeps`` and have not been rerun. The dynamic range divides the model's output at its 1 % THD level, as rms,
 by the transistors' integrated output noise at the same corner. The model reads HD3 of a
-1.0 Vpp tone at 2 MHz 3 to 7 dB lower than the transistors of ``make sweeps`` (code 3 there,
-the picked code in the model). Its triode share is flat above vdss and only M1's output
+1.0 Vpp tone at 2 MHz 3 to 7 dB lower than the transistors of ``make sweeps`` (both on the
+previous design). Its triode share is flat above vdss and only M1's output
 conductance carries curvature, which is the likely cause, so the datasheet takes HD3 near
 1 Vpp from the transistors.
 
@@ -542,8 +595,8 @@ Figure of merit
 ---------------
 The dissertation "Power-Efficient and Scalable Sub-Micron Analog Circuits", section 3.4,
 defines FoM_DR = DR + 10 log10(f_BW / (P_tot / N)), with the bandwidth in Hz, the power in W
-and N poles. At tt, with DR 72.0 dB, f_BW 48.86 MHz, P_tot 3.26 mW and N = 5, JORF reads
-180.8 dB.
+and N poles. At tt, with DR 72.7 dB, f_BW 51.06 MHz (the picked code 7), P_tot 3.92 mW and
+N = 5, JORF reads 180.8 dB.
 
 .. list-table::
    :header-rows: 1
@@ -556,13 +609,13 @@ and N poles. At tt, with DR 72.0 dB, f_BW 48.86 MHz, P_tot 3.26 mW and N = 5, JO
      - In-band IIP3 (dBm)
      - DR (dB)
      - FoM_DR (dB)
-   * - JORF, tt (model DR and IIP3, transistor noise and power)
+   * - JORF, tt (model DR and IIP3, transistor noise and power; IIP3 from the previous design)
      - SG13G2
      - 5
-     - 48.9
-     - 3.26
+     - 51.1
+     - 3.92
      - 34.5
-     - 72.0
+     - 72.7
      - 180.8
    * - Table 3.1, this work of the dissertation
      - 0.18 um
@@ -582,8 +635,8 @@ and N poles. At tt, with DR 72.0 dB, f_BW 48.86 MHz, P_tot 3.26 mW and N = 5, JO
      - 164.4 to 185.8
 
 JORF spends more power per pole for its bandwidth than the dissertation's filter, because its
-followers run at 60 uA for a 3.0 V rail and 125 C, and the constant-gm bias keeps gm at the
-hot corner. Its dynamic range is set by M1 reaching triode, as the model and the transistors
+followers run at 60 and 80 uA for a 3.0 V rail and 125 C, and the constant-gm bias keeps gm at
+the hot corner. Its dynamic range is set by M1 reaching triode, as the model and the transistors
 agree.
 
 Layout

@@ -254,15 +254,15 @@ extracted stage 3 (the other blocks as schematics) unless a run is named.
        codes spanned 1.46.
      - fails row 1 on real dies
      - Four-bit banks (TRIM3..0) in every capacitor of both stages, nominal code 8. The
-       sixteen codes span 1.98 at tt (75.1 to 37.9 MHz), an average step of 4.7 %
-       (7.7 % from code 0 to 1, 2.7 % from code 14 to 15). The trim bench finds the code by successive
-       approximation in four or five ac runs. Stage 2's transconductance was raised by four
-       thirds so that its C2 can span the range with the ADC load on it.
+       sixteen codes span 1.98 at tt (75.1 to 37.9 MHz), an average step of 4.7 % (7.7 %
+       from code 0 to 1, 2.7 % from code 14 to 15). The trim bench finds the code by
+       successive approximation in four or five ac runs. Stage 2's transconductance was
+       raised by four thirds so that its C2 can span the range with the ADC load on it.
      - Own row ``corner_trimmed_mismatch`` (6 samples at slow_cold and fast_hot, -40 and
-       125 C): H1_CI. ``make trim-mismatch`` (30 samples at every corner, doc/trim_mismatch.csv):
-       every one of the 300 runs within 47.49 to 52.12 MHz, on codes 2 to 15. One fast_hot
-       sample takes code 15, whose corner at 27 C is already below 50 MHz. Row
-       ``corner_spread``: H1_SPREAD.
+       125 C): 47.8 to 50.9 MHz over its 24 runs. ``make trim-mismatch`` (30 samples at
+       every corner, doc/trim_mismatch.csv): all 300 runs within 47.49 to 52.12 MHz, on
+       codes 2 to 15. One fast_hot sample takes code 15, whose corner at 27 C is already
+       below 50 MHz. Row ``corner_spread``: 0.034 over 30 samples at code 8 (0.035 before).
    * - H2
      - With the inputs 100 mV below VCMI, HD3 of the 1.0 Vpp tone reads -46.6 dBc at
        fast_wcs_hot, 125 C, 3.6 V.
@@ -275,7 +275,7 @@ extracted stage 3 (the other blocks as schematics) unless a run is named.
        every end in ``make hd3-cm`` (doc/hd3_cm.csv): below VCMI -48.5 dBc at worst
        (fast_wcs_hot, 125 C, 3.6 V, from -45.4 dBc on the old tap), above VCMI -47.3 dBc at
        worst (fast_wcs_hot, -40 C, 3.6 V). Both rows stand in signoff/pending with three
-       attempts in doc/design_notes.rst. Row ``hd3`` at VCMI: H2_CI.
+       attempts in doc/design_notes.rst. Row ``hd3`` at VCMI: -57.3 dBc at worst (fast_wcs_hot, 125 C, 3.6 V).
    * - H3
      - VCMI was the tap of a divider with about 128 kOhm of source impedance, so 1 uA moved it
        by 128 mV.
@@ -284,14 +284,14 @@ extracted stage 3 (the other blocks as schematics) unless a run is named.
        the tap, with 1 pF at the tap and 1 pF at the output. It adds 0.2 mW at tt.
      - Own rows ``vcmi_load`` (at most 10 mV for +-2 uA), ``vcmi_impedance`` (at most
        5 kOhm), ``vcmi_phase_margin`` (at least 60 degrees, loop opened at the sense pin) and
-       ``vcmi_startup`` (at most 5 us), at every corner and end: H3_CI.
+       ``vcmi_startup`` (at most 5 us), at every corner and end: 5.8 mV and 2.9 kOhm at worst (slow_cold, 125 C, 3.0 V), phase margin 72.5 degrees or more, start-up within 0.33 us.
    * - H4
      - Supply rejection had no row.
      - costs margin, datasheet
      - None needed. The datasheet states the differential rejection and that the output
        common mode follows VDD.
      - Own row ``supply_rejection`` (10 samples at tt, the lesser of 1 and 10 MHz, at least
-       50 dB): H4_CI. The output common mode follows VDD within 0.5 dB at 1 MHz (bench
+       50 dB): 66.2 dB at worst, from 77.6 to 100.3 dB at 1 MHz and 66.2 to 80.6 dB at 10 MHz. The output common mode follows VDD within 0.5 dB at 1 MHz (bench
        supply).
    * - H5
      - Trim switch comments gave on-resistances that the operating point did not, and Q over
@@ -302,7 +302,7 @@ extracted stage 3 (the other blocks as schematics) unless a run is named.
        --schematic`` at every corner, every bit on). The C1 switches of both stages are the
        slowest, at 1.0 kOhm (stage 3) and 7.7 kOhm (stage 2) at fast_wcs_hot, which puts
        their zero at 0.7 GHz and 0.5 GHz with their units.
-     - Own row ``pole_q`` at every corner over the sixteen codes: H5_CI.
+     - Own row ``pole_q`` at every corner over the sixteen codes: 2.58 % at tt and 4.15 % at worst (fast_hot).
    * - H6
      - ``make sim`` failed in a fresh clone, because it simulated the drawn stage without
        drawing it.

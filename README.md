@@ -64,51 +64,61 @@ five ac runs where a scan would take sixteen.
 
 ## Results
 
-The extracted columns come from `signoff run signoff/jorf.toml` in a clean clone under
-`.ci/run`, with jorf_stage3 as extracted from its layout and the other four blocks as
-schematics. It runs at tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs), fast_hot (ff,
-3.6 V, 125 C, bcs) and two crossings kept from `make crossings`: slow_bcs_hot (ss, bcs, 3.0 V,
-125 C) and fast_wcs_hot (ff, wcs, 3.6 V, 125 C). Rows with supply and temperature ends run at
--40 and 125 C on 3.0 and 3.6 V at each corner. The first-cut column is the worst figure of the
-first cut's sign-off run on the schematics at its three corners, before the changes in
-doc/design_notes.rst. The rows model_corner and dynamic_range come from the model: the first
-compares the Verilog-A model's corner with the transistors' (extracted stage 3), and the
-second divides the model's output at 1 % THD by the transistors' integrated noise.
+The figures come from `signoff run signoff/jorf.toml` in a clean clone under `.ci/run`, with
+jorf_stage3 as extracted from its layout and the other four blocks as schematics. It runs at tt
+(3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs), fast_hot (ff, 3.6 V, 125 C, bcs) and two
+crossings kept from `make crossings`: slow_bcs_hot (ss, bcs, 3.0 V, 125 C) and fast_wcs_hot
+(ff, wcs, 3.6 V, 125 C). Rows with supply and temperature ends run at -40 and 125 C on 3.0 and
+3.6 V at each corner. The rows model_corner and dynamic_range come from the model: the first
+compares the Verilog-A model's corner with the transistors' at codes 0, 15 and the picked code,
+and the second divides the model's output at 1 % THD by the transistors' integrated noise.
+Every other figure is from the transistors.
 
-| Row | Limit | First cut, schematic, worst | tt, extracted stage 3 | Worst, extracted stage 3 | Where |
-|---|---|---|---|---|---|
-| corner_trimmed | 45 to 55 MHz | 52.31 MHz | 47.79 to 49.14 MHz | 47.13 MHz | slow_cold, 125 C, 3.0 V |
-| peaking | at most 1 dB | 0.152 dB | 0.034 dB | 0.131 dB | slow_bcs_hot, -40 C, 3.0 V |
-| rejection_200mhz | at least 45 dB | 54.9 dB | 60.3 dB | 59.6 dB | fast_wcs_hot, -40 C, 3.6 V |
-| hd3 | at most -50 dBc | -55.3 dBc | -62.0 dBc | -57.6 dBc | fast_wcs_hot, 125 C, 3.6 V |
-| noise | at most 350 uVrms | 197 uVrms | 177 uVrms | 213 uVrms | slow_bcs_hot |
-| power | at most 5.5 mW | 3.14 mW | 3.26 mW | | tt only |
-| function_typical | 45 to 55 MHz | 49.94 MHz | 48.86 MHz | | tt only, code 3 |
-| function | -1 to 0.5 dB | -0.20 dB | -0.12 dB | -0.18 to -0.11 dB | fast_hot, slow_cold |
-| stability | at most 18 % | 17.0 % | 11.7 % | 14.1 % | slow_bcs_hot |
-| startup | at most 5 us | 0.17 us | 0.05 us | 0.07 us | slow_cold |
-| peaking_mismatch | at most 1 dB | 0.047 dB | 0.032 dB | | tt, 10 samples |
-| model_corner | at most 3 % | open | 0.40 % | 0.40 % | tt, code 0 (codes 0, 7 and the picked code judged) |
-| dynamic_range (stretch) | at least 66 dB | open | 72.0 dB | 68.8 dB | fast_wcs_hot |
+| Row | Limit | tt, extracted stage 3 | Worst, extracted stage 3 | Where |
+|---|---|---|---|---|
+| corner_trimmed | 45 to 55 MHz | 49.85 to 51.33 MHz | 47.61 to 51.33 MHz | slow_cold, 125 C, 3.0 V; tt, -40 C, 3.6 V |
+| peaking | at most 1 dB | 0.018 dB | 0.080 dB | fast_hot, -40 C, 3.0 V |
+| rejection_200mhz | at least 45 dB | 56.4 dB | 56.2 dB | fast_wcs_hot, 125 C, 3.6 V |
+| hd3 | at most -50 dBc | -62.8 dBc | -57.3 dBc | fast_wcs_hot, 125 C, 3.6 V |
+| noise | at most 350 uVrms | 166.5 uVrms | 198.7 uVrms | slow_bcs_hot |
+| power | at most 5.5 mW | 3.92 mW | | tt only |
+| model_corner | at most 3 % | 0.28 % | 0.36 % | slow_cold |
+| dynamic_range (stretch) | at least 66 dB | 72.7 dB | 69.7 dB | fast_wcs_hot |
+| function_typical | 45 to 55 MHz | 48.30 MHz | | tt only, code 8 |
+| function | -1 to 0.5 dB | -0.13 dB | -0.19 to -0.12 dB | fast_hot, slow_cold |
+| stability | at most 18 % | 13.0 % | 15.8 % | slow_bcs_hot, code 0 |
+| startup | at most 5 us | 0.05 us | 0.07 us | slow_cold |
+| peaking_mismatch | at most 1 dB | 0.0002 dB | | tt, 10 samples, code 8 |
 
 The project's own rows, from the reviews (doc/design_review.rst):
 
-| Row | Limit | First cut, schematic, worst | tt, extracted stage 3 | Worst, extracted stage 3 | Where |
-|---|---|---|---|---|---|
-| headroom | at least 50 mV | 58.0 mV | 67.8 mV | 62.2 mV | fast_wcs_hot, 125 C, 3.6 V |
-| noise_slow_hot | at most 350 uVrms | 214 uVrms | | 209 uVrms | slow_cold at 125 C, 3.0 V |
-| startup_slow_ramp | at most 5 us | 0 us | 0 us | 0 us | every corner |
-| startup_supply_temp | at most 5 us | 0.17 us | 0.05 us | 0.07 us | slow_cold, -40 C, 3.0 V |
-| overshoot_margin | at most 16.5 % | | 11.7 % | 14.1 % | slow_bcs_hot |
-| pole_q | at most 5 % | 9.2 % (missed) | 2.0 % | | tt only |
-| offset | mean +-3 sigma within +-20 mV | | -11.3 to 9.2 mV | | tt, 30 samples |
-| hd2_mismatch | at most -50 dBc | | -86.2 dBc | | tt, 10 samples |
-| corner_spread | sigma/mean at most 0.05 | | 0.035 | | tt, 30 samples, code 3 |
+| Row | Limit | tt, extracted stage 3 | Worst, extracted stage 3 | Where |
+|---|---|---|---|---|
+| headroom | at least 50 mV | 67.8 mV | 53.9 mV | fast_wcs_hot, -40 C, 3.0 V |
+| noise_slow_hot | at most 350 uVrms | | 201.2 uVrms | slow_cold at 125 C, 3.0 V |
+| startup_slow_ramp | at most 5 us | 0 us | 0 us | every corner |
+| startup_supply_temp | at most 5 us | 0.05 us | 0.07 us | slow_cold, -40 C, 3.0 V |
+| overshoot_margin | at most 16.5 % | 13.0 % | 15.8 % | slow_bcs_hot, code 0 |
+| pole_q | at most 5 % | 2.58 % | 4.15 % | fast_hot, over the sixteen codes |
+| corner_trimmed_mismatch | 45 to 55 MHz | | 47.8 to 50.9 MHz | fast_hot, 6 samples, 125 and -40 C |
+| offset | mean +-3 sigma within +-20 mV | -6.7 to 7.9 mV | | tt, 30 samples |
+| hd2_mismatch | at most -50 dBc | -84.6 dBc | | tt, 10 samples |
+| corner_spread | sigma/mean at most 0.05 | 0.034 | | tt, 30 samples, code 8 |
+| vcmi_load | at most 10 mV | 5.2 mV | 5.8 mV | slow_cold, 125 C, 3.0 V |
+| vcmi_impedance | at most 5 kOhm | 2.6 kOhm | 2.9 kOhm | slow_cold, 125 C, 3.0 V |
+| vcmi_phase_margin | at least 60 degrees | 74.1 degrees | 72.5 degrees | fast_hot, -40 C, 3.6 V |
+| vcmi_startup | at most 5 us | 0.05 us | 0.33 us | slow_cold, -40 C, 3.0 V |
+| hd3_cm_low (pending) | at most -50 dBc | -55.2 dBc | -48.5 dBc, missed | fast_wcs_hot, 125 C, 3.6 V |
+| hd3_cm_high (pending) | at most -50 dBc | -50.2 dBc | -47.3 dBc, missed | fast_wcs_hot, -40 C, 3.6 V |
+| supply_rejection | at least 50 dB | 66.2 dB | | tt, 10 samples |
 
-`signoff run signoff/jorf_stage3.toml` (kind analog) ends SIGNOFF PASS: zero DRC violations in
-the kit's KLayout deck, an LVS match, and its row stage3_corner (31.5 to 38.5 MHz) met at every
-corner on the extracted stage: 33.86 to 35.24 MHz (34.15 to 34.69 MHz at tt). The planted layout
-fault fails LVS.
+The trim code picked at 27 C and 3.3 V is 7 at tt, 4 at slow_cold and fast_wcs_hot, and 12 at
+fast_hot and slow_bcs_hot, so every corner keeps at least three codes on either side for the
+local spread. `make trim-mismatch` (doc/trim_mismatch.csv) ran 30 mismatch samples at every
+corner, at -40 and 125 C: all 300 trimmed corners lie within 47.49 to 52.12 MHz, on codes 2 to
+15.
+
+STAGE3_README
 
 The crossings of MOS and passive corners are recorded in doc/crossings.rst, and the layout in
 doc/layout.rst.
@@ -156,16 +166,17 @@ signoff/jorf.toml's rows took 12.4 minutes and its three planted faults 6.5 minu
 
 ## Open items
 
-signoff/pending holds two items:
+signoff/pending holds three items:
 
 - The extraction of the drawn stage carries no n-well junction capacitance, which signoff's
   extraction does not give (a 'tool:' item). The stage3 bench stands in by adding estimates of
   those junctions and printing the corner with them, 0.1 to 0.4 % from the corner without.
-- The own row hd3_cm_low (HD3 at most -50 dBc with the inputs 100 mV below VCMI) is missed at
-  fast_wcs_hot, 125 C: HD3_LOW_CI. Three attempts are recorded in doc/design_notes.rst. The
-  stages' common-mode window at fast MOS and 125 C is too narrow for the 1.0 Vpp tone 100 mV
-  off VCMI on both sides together, and widening it means more VSG from stage-3 M3 with more
-  IB2 current, which moves the drawn stage.
+- The own rows hd3_cm_low and hd3_cm_high (HD3 at most -50 dBc with the inputs 100 mV below
+  and above VCMI) are missed at fast_wcs_hot: -48.5 dBc below VCMI at 125 C and 3.6 V, and
+  -47.3 dBc above it at -40 C and 3.6 V (fast_hot reads -48.6 dBc there). Three attempts are
+  recorded in doc/design_notes.rst. The stages' common-mode window at the fast corners is too
+  narrow for the 1.0 Vpp tone 100 mV off VCMI on both sides at every end, and widening it means
+  more VSG from stage-3 M3 with more IB2 current, which moves the drawn stage.
 
 `signoff run --release` was not run on this tree.
 
