@@ -5,7 +5,9 @@ The three sign-off corners move the MOS devices and the passives together. The c
 current follows the resistor corner while the thresholds follow the MOS corner, so the
 common-mode window and the current-source headroom are tightest where the two cross. The
 shortest bench of each block was therefore run at ten crossings inside the specification's
-ranges, each at -40 and 125 C and at 3.0 and 3.6 V.
+ranges, each at -40 and 125 C and at 3.0 and 3.6 V. The figures below are from the previous
+design, with 3-bit banks, stage 2 at three quarters of its present current and an unbuffered
+VCMI, and have not been rerun on the present design.
 
 .. list-table::
    :header-rows: 1

@@ -169,7 +169,7 @@ TRIM3.
 The extraction carries no n-well junction capacitance. The two M1 wells of a half (103 um2,
 57 um of edge) add about 18 fF to its output at bias and the M3 well about 7.5 fF to Y. The
 stage3 bench adds these estimates to the extracted netlist in a second run and prints
-``wells_f3db_mhz`` beside ``f3db_mhz``; they differ by 0.1 to 0.4 % at tt. The item stands
+``wells_f3db_mhz`` beside ``f3db_mhz``; they differ by 0.1 to 0.5 % at tt. The item stands
 in signoff/pending.
 
 The load at X raises the second- and third-order coefficients of the stage by about Cx/C2, and
@@ -183,7 +183,9 @@ Sign-off
 ``signoff run signoff/jorf_stage3.toml --only drc,lvs`` gives zero violations in the kit's
 KLayout DRC deck and an LVS match (Magic and Netgen) on the four-bit drawing, and
 ``signoff run signoff/jorf_stage3.toml`` holds its row stage3_corner (31.5 to 38.5 MHz) at
-every corner and end: STAGE3_CI.
+every corner and end: 34.08 to 36.26 MHz on the extracted stage (35.43 to 36.26 MHz at tt).
+With the n-well estimates added, the stage's corner reads 0.4 to 0.5 % higher and the filter's
+0.1 % lower.
 The planted fault ``layout_c1_bank_via`` leaves out the via that joins the right-hand C1P2
 terminal of the C1 array to its channel track, so half of bit 2 of the positive C1 bank floats.
 LVS fails it, with one cap_cmim and one net more in the layout than in the schematic. Antenna rules are not run by signoff and

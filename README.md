@@ -118,10 +118,13 @@ local spread. `make trim-mismatch` (doc/trim_mismatch.csv) ran 30 mismatch sampl
 corner, at -40 and 125 C: all 300 trimmed corners lie within 47.49 to 52.12 MHz, on codes 2 to
 15.
 
-STAGE3_README
+`signoff run signoff/jorf_stage3.toml` (kind analog) ends SIGNOFF PASS: zero DRC violations in
+the kit's KLayout deck, an LVS match, and its row stage3_corner (31.5 to 38.5 MHz) met at every
+corner and end on the extracted stage: 34.08 to 36.26 MHz (35.43 to 36.26 MHz at tt). The
+stage measures 138.4 um x 400.8 um (55,480 um2). The planted layout fault fails LVS.
 
-The crossings of MOS and passive corners are recorded in doc/crossings.rst, and the layout in
-doc/layout.rst.
+The crossings of MOS and passive corners are recorded in doc/crossings.rst (on the previous
+design with 3-bit banks, not rerun), and the layout in doc/layout.rst.
 
 The datasheet, doc/datasheet.rst, gives the electrical characteristics with the run behind
 each figure, the trim table, the common-mode levels and range, the large-signal limits against
@@ -159,10 +162,14 @@ A row of signoff/pending under which a check fails turns the verdict into SIGNOF
 | `make power-corners` | supply power at every corner and supply, into doc/power.csv |
 | `make plots` | the datasheet's plots from the tables in doc/, the noise run at tt and the layout |
 
-`.ci/run` installs the Python packages, builds the tables, the model and the layout, runs the
-pytest cases, prints signoff/pending and runs `signoff run` on both configurations. In a clean
-clone with an empty HOME it took 22 minutes on 8 cores with nothing else running, of which
-signoff/jorf.toml's rows took 12.4 minutes and its three planted faults 6.5 minutes.
+`.ci/run` installs the Python packages, runs `make sim` (the README's first command, which
+draws the stage it simulates), builds the tables, the model and the layout, runs the pytest
+cases, prints signoff/pending and runs `signoff run` on both configurations. In a clean clone
+with an empty HOME it took 27 min 36 s on 8 cores with nothing else running, of which
+signoff/jorf.toml's rows took 17.4 minutes and its three planted faults 8.2 minutes, and
+signoff/jorf_stage3.toml 1.7 minutes. The hd3 bench analyses one period of the 2 MHz tone
+after one period of settling, at a 1 ns step, which reads within 0.01 dB of two periods at
+0.5 ns and takes a third of the time.
 
 ## Open items
 
@@ -170,7 +177,7 @@ signoff/pending holds three items:
 
 - The extraction of the drawn stage carries no n-well junction capacitance, which signoff's
   extraction does not give (a 'tool:' item). The stage3 bench stands in by adding estimates of
-  those junctions and printing the corner with them, 0.1 to 0.4 % from the corner without.
+  those junctions and printing the corner with them, 0.1 to 0.5 % from the corner without.
 - The own rows hd3_cm_low and hd3_cm_high (HD3 at most -50 dBc with the inputs 100 mV below
   and above VCMI) are missed at fast_wcs_hot: -48.5 dBc below VCMI at 125 C and 3.6 V, and
   -47.3 dBc above it at -40 C and 3.6 V (fast_hot reads -48.6 dBc there). Three attempts are
