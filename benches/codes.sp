@@ -23,7 +23,7 @@ set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn)
 
-* the fit needs 200 MHz at most, the rejection 200 MHz
+* the pole fit reads up to 200 MHz, so the sweep stops at 300 MHz
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code=$code
   reset

@@ -48,7 +48,7 @@ no VBPC. The trim switches are sg13_hv NMOS devices driven from TRIM0..3 at VSS 
 
 VCMI is the reference for the mixer's common-mode loop. A divider between two replica stacks,
 VDD - 3 V1 and VDD - V1 - V3, places it 0.70 of the way up, slightly above the centre of the
-common-mode window, where HD3 is centred at the fast and hot corners. A unity-gain buffer
+common-mode window and toward where HD3 is centred at the fast and hot corners. A unity-gain buffer
 (PMOS pair, 60 uA) drives VCMI from that tap with about 2.5 kOhm of output impedance, so a
 load of 2 uA moves it by about 6 mV. VCMS is the buffer's sense input, tied to VCMI in jorf.
 
