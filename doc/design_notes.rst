@@ -350,3 +350,12 @@ old tap at 3.0 V (stage-2 M2), while the low side needs 45 mV at 3.6 V (the scan
 figures, and CI runs each at the end that binds it, 125 C and -40 C at 3.6 V. Together with
 the level study above, three attempts are recorded. Widening the window needs more VSG from
 stage-3 M3 (lower X) with more IB2 current to hold gm3, which moves the drawn stage.
+
+Model bench stopped on the buffered VCMI
+----------------------------------------
+The first clean-clone sign-off run after the VCMI buffer went in gave no value for
+``model_corner`` at any corner: the model's block deck instanced jorf_vcm with its old five
+ports, and ngspice stopped on the sixth, the buffer's sense pin. The planted model fault was
+then reported as unable to catch anything, because its row failed without it. The block deck
+now ties the sense pin to VCMI, as the top cell does, and the next run reads 0.28 % at tt and
+0.36 % at worst, with the fault caught at every corner.
