@@ -167,7 +167,9 @@ draws the stage it simulates), builds the tables, the model and the layout, runs
 cases, prints signoff/pending and runs `signoff run` on both configurations. In a clean clone
 with an empty HOME it took 27 min 36 s on 8 cores with nothing else running, of which
 signoff/jorf.toml's rows took 17.4 minutes and its three planted faults 8.2 minutes, and
-signoff/jorf_stage3.toml 1.7 minutes. The hd3 bench analyses one period of the 2 MHz tone
+signoff/jorf_stage3.toml 1.7 minutes. A second clean-clone run of the final tree took
+29 min 56 s (rows 17.9 minutes, faults 9.4 minutes), so the run sits at the 30-minute aim
+with no margin. The hd3 bench analyses one period of the 2 MHz tone
 after one period of settling, at a 1 ns step, which reads within 0.01 dB of two periods at
 0.5 ns and takes a third of the time.
 
