@@ -39,6 +39,7 @@ Pins
    * - OUTP, OUTN
      - analog out
      - differential output into the ADC, 1 pF a pin, common mode 0.49 to 0.65 V below VDD
+       at each corner's own temperature
    * - VCMI
      - analog out
      - input common-mode reference for the mixer's common-mode loop, buffered, up to +-2 uA
@@ -72,9 +73,12 @@ Operating conditions
      - 200
      - ohm
    * - Load capacitance, each output
-     -
+     - 1
      - 1
      - pF
+
+Stage 2's output capacitor includes this load. With less load the trim picks lower codes, and
+the rejection at 200 MHz falls below the specification's 45 dB at slow_cold and fast_wcs_hot.
 
 Electrical characteristics
 --------------------------
@@ -356,11 +360,12 @@ phase margin of at least 60 degrees at every corner and end (own rows vcmi_load,
 vcmi_impedance and vcmi_phase_margin, CI). VCMI settles within 5 us of a 1 us supply ramp
 (own row vcmi_startup).
 
-The output common mode sits 0.49 to 0.65 V below VDD. The input range is the offset from VCMI
-over which every signal-path device keeps VDS above vdss by 50 mV and HD3 stays at -50 dBc or
-better, with a 1.0 Vpp differential signal on top, at code 8 (``make cmrange``,
-doc/cmrange.csv, extracted stage 3). The edges are found to 25 mV. Headroom sets most edges:
-stage-3 M1 the low one and stage-2 M2 the high one.
+The output common mode sits 0.49 to 0.65 V below VDD at each corner's own temperature. At a
+junction temperature of -40 C the fast corners sit closer to VDD than this range, and tt a few
+millivolts closer. The input range is the offset from VCMI over which every signal-path device
+keeps VDS above vdss by 50 mV and HD3 stays at -50 dBc or better, with a 1.0 Vpp differential
+signal on top, at code 8 (``make cmrange``, doc/cmrange.csv, extracted stage 3). The edges are
+found to 25 mV. Headroom sets most edges: stage-3 M1 the low one and stage-2 M2 the high one.
 
 .. list-table::
    :header-rows: 1
